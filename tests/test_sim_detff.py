@@ -1,8 +1,10 @@
 """Gates of the detff transistor-level benches (sim/func.py, sim/hold.py).
 
-Netlists: $DETFF_NETLIST_TT / $DETFF_NETLIST_SS if set (e.g. the Magic-extracted RC netlists),
-else the hand-written schematic cells/detff/detff.spice.  The damaged cases in tests/cases/ are
-always the schematic's damaged copies and must fail for the expected reason.
+Netlists: $DETFF_NETLIST_TT / $DETFF_NETLIST_SS, required (`make check` sets them to the
+Magic-extracted RC netlists build/cells/detff/ext/detff.rc_{nom,max}.spice).  An unset variable or
+a missing file fails the cell's tests; there is no fallback to the schematic (to bench the
+schematic, name it: DETFF_NETLIST_TT=cells/detff/detff.spice).  The damaged cases in tests/cases/
+are always the schematic's damaged copies and must fail for the expected reason.
 Run folders: build/sim/pytest/<test>/ (git-ignored).  ~1.5 min on 1 core.
 """
 from __future__ import annotations
@@ -22,7 +24,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SIM = ROOT / "sim"
 CASES = ROOT / "tests" / "cases"
 RUNS = ROOT / "build" / "sim" / "pytest"
-SCHEMATIC = ROOT / "cells" / "detff" / "detff.spice"
 
 
 
@@ -41,8 +42,18 @@ detff_cases = _load("detff_cases", CASES / "detff_cases.py")
 
 
 def netlist_for(corner: str) -> Path:
-    env = os.environ.get(f"DETFF_NETLIST_{corner.upper()}")
-    return Path(env) if env else SCHEMATIC
+    """The netlist named by $DETFF_NETLIST_<CORNER>; fails (never falls back) if it is unset or
+    names no file."""
+    var = f"DETFF_NETLIST_{corner.upper()}"
+    val = os.environ.get(var, "")
+    if not val:
+        pytest.fail(f"{var} is not set: the detff benches need the extracted netlist "
+                    f"(make check sets it to build/cells/detff/ext/detff.rc_*.spice after `make extract`)",
+                    pytrace=False)
+    p = Path(val)
+    if not p.is_file():
+        pytest.fail(f"{var}={val}: no such file (run `make extract`)", pytrace=False)
+    return p
 
 
 @functools.lru_cache(maxsize=None)
@@ -90,6 +101,25 @@ def test_hold_passes(corner):
     assert {s["q"] for s in high.values()} == {0, 1}
     for s in high.values():          # reported, not gated: the figures must be there
         assert "survival_s" in s and "i_vpwr_avg_a" in s
+
+
+@pytest.mark.parametrize("value", [None, "", "build/nonexistent/detff.rc_nom.spice"])
+def test_netlist_required(monkeypatch, value):
+    """An unset, empty or dangling DETFF_NETLIST_* is a failure naming the variable, not a
+    silent switch to the schematic."""
+    if value is None:
+        monkeypatch.delenv("DETFF_NETLIST_TT", raising=False)
+    else:
+        monkeypatch.setenv("DETFF_NETLIST_TT", value)
+    with pytest.raises(pytest.fail.Exception, match="DETFF_NETLIST_TT"):
+        netlist_for("tt")
+
+
+def test_netlist_taken_from_env(monkeypatch, tmp_path):
+    p = tmp_path / "x.spice"
+    p.write_text(".subckt detff CLK D VGND VNB VPB VPWR Q\n.ends\n")
+    monkeypatch.setenv("DETFF_NETLIST_SS", str(p))
+    assert netlist_for("ss") == p
 
 
 # ----------------------------------------------------------------------------- damaged cases
