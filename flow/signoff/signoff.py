@@ -14,7 +14,8 @@
                                       -> <run>/<cell>.json (default run build/signoff/lvs)
   signoff.py views   [--cells ...]  LEF-vs-GDS (lefcheck.py) and the Magic view check (magview.py)
                                       -> <run>/<cell>.json (default run build/signoff/views)
-  signoff.py xor     [--cells ...]  XOR guard against every sky130_fd_sc_hd cell -> <run>/xor.json
+  signoff.py xor     [--cells ...]  XOR guard (copy = XOR fraction <= 0.2) against every
+                                    sky130_fd_sc_hd cell -> <run>/xor.json
   signoff.py taprow  [--sites N]    (default spec tap_spacing_sites) rows at N and N+1 sites
                                       -> <run>/taprow_<N>.json, taprow_<N+1>.json (default build/signoff/taprow)
   signoff.py case    --name NAME [--cases tests/cases/signoff/damage_cases.json]
@@ -214,7 +215,7 @@ def main(argv=None):
         r = xor_guard.guard([cell_file(cell_dir, c, ".gds") for c in a.cells], sflib.KIT_HD_GDS,
                             os.path.join(run, "xor.json"))
         ok = r["pass"]
-        print("xor guard: %s equal pairs %s %s" % ("PASS" if ok else "FAIL", r["equal_pairs"], r["errors"]))
+        print("xor guard: %s copies %s %s" % ("PASS" if ok else "FAIL", r["copies"], r["errors"]))
     elif a.gate == "case":
         import json
         cases = json.load(open(a.cases))["cases"]

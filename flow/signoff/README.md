@@ -13,7 +13,7 @@ JSON verdict with `pass`; no tool's exit code is used as a verdict.
 | `lvs.py` + `netgen_setup.tcl` | netgen with the kit setup plus our `tap`/`fill` ignored as subcells; pass = `Final result: Circuits match uniquely.`, no property errors, no pin mismatch (report and -json); device-less cells: port names, Magic-reported port shorts must be allowed (tap: VPB=VPWR, VNB=VGND) |
 | `lefcheck.py` | LEF pin RECTs == GDS pin shapes (dt 16, pwell 122/16) carrying the pin's label, per layer (XOR); SIZE == prBoundary/areaid extent; origin |
 | `magview.py` + `magview.tcl` | Magic `load`s the .mag, `gds write`; XOR with our GDS on diff, tap, poly, licon1, li1, mcon, met1, via, met2, nwell, areaid.sc, prBoundary, pin shapes; labels; nsdm/psdm/npc/hvtp reported apart |
-| `xor_guard.py` | diff/tap/poly/met1 of each cell vs every sky130_fd_sc_hd cell: same origin and bbox-aligned in R0/MX/MY/R180 |
+| `xor_guard.py` | diff/tap/poly/met1 of each cell vs every sky130_fd_sc_hd cell: a copy when XOR area / both cells' area <= 0.2 at the same origin or with a bbox corner (all layers, or one layer's) aligned in R0/MX/MY/R180; area-difference lower bound skips most kit cells (threshold and bound justified in the script) |
 | `damage.py` | damaged copies for the cases in `tests/cases/signoff/damage_cases.json` |
 | `taprow.py` | rows with taps N sites apart (centre to centre), Magic full DRC; `--sweep LO HI` measures the LU threshold |
 
