@@ -1,15 +1,22 @@
 """Damaged copies and past-the-limit cases (tests/cases/signoff/damage_cases.json, made at test time
-by flow/signoff/damage.py): each must pass or fail exactly as the case says, for the expected reason;
-and the latch-up row at the spec's tap_spacing_sites passes Magic full DRC while one site more fails
-with LU.2/LU.3 only."""
+by flow/signoff/damage.py): each must pass or fail exactly as the case says, for the expected reason
+(an LVS case for exactly its kinds of failure); and the latch-up row at the spec's
+tap_spacing_sites passes Magic full DRC while one site more fails with LU.2/LU.3 only."""
+import itertools
 import json
+import sys
 
 import pytest
 
-from signoff_common import CASES, RUN_ROOT, ensure_cells, run_signoff, short, verdict
+from signoff_common import CASES, ROOT, RUN_ROOT, ensure_cells, run_signoff, short, verdict
+
+sys.path.insert(0, str(ROOT / "flow" / "signoff"))
+import sflib  # noqa: E402
 
 RUN = RUN_ROOT / "cases"
-NAMES = [c["name"] for c in json.loads(CASES.read_text())["cases"]]
+CASE_LIST = json.loads(CASES.read_text())["cases"]
+NAMES = [c["name"] for c in CASE_LIST]
+LVS_FAIL = [c for c in CASE_LIST if c["gate"] == "lvs" and c["expect"] == "fail"]
 
 
 @pytest.fixture(scope="module")
@@ -31,6 +38,24 @@ def test_damaged_copy_baseline(cases):
     """The undamaged cells pass the gates the damaged ones fail (so a failure is the damage's)."""
     base = verdict(RUN_ROOT / "cases" / "damage" / "li1_space_at_rule_magic.json")
     assert base["as_expected"]
+
+
+def test_lvs_cases_name_their_kind():
+    """Every failing LVS case names exactly which kinds of LVS failure it must give."""
+    assert LVS_FAIL
+    for c in LVS_FAIL:
+        assert c.get("lvs_kinds") and "reason" not in c, c["name"]
+
+
+@pytest.mark.parametrize("a,b", [(a["name"], b["name"]) for a, b in itertools.permutations(LVS_FAIL, 2)])
+def test_lvs_case_rejects_other_failure(cases, a, b):
+    """A case's expectation does not accept another LVS failure: the verdict of case b (its gate's
+    result) judged against case a's expectation is as expected only when both name the same kinds."""
+    ca, cb = (next(c for c in CASE_LIST if c["name"] == n) for n in (a, b))
+    gb = verdict(cases / "damage" / f"{b}.json")["gate_verdict"]
+    assert not gb["pass"]
+    same = sorted(gb["kinds"] or []) == sorted(ca.get("lvs_kinds", []))
+    assert sflib.case_outcome(ca, gb) == same, short({"case": ca, "other_verdict": gb})
 
 
 def test_taprow_at_limit_passes(cases):

@@ -8,6 +8,8 @@ Runs netgen -batch lvs "<layout> <cell>" "<schematic> <cell>" flow/signoff/netge
 netgen exits 0 whether or not the circuits match; the verdict is read from the report:
 pass = the top comparison ends with 'Circuits match uniquely.' and the report has no
 'Property errors', no 'failed pin matching', no 'Netlists do not match' and no pin mismatch.
+A failure is named by kinds (classify(): net count mismatch, device count mismatch, pin mismatch,
+property error, net mismatch) and the property mismatches netgen lists (property, both values).
 Cells without any device in either netlist (tap, fill) are not compared by netgen ('has no
 elements ... Not checked.'): their port-name sets are compared instead (method in the verdict),
 and ports Magic reports shorted fail unless allowed (--allow-short VPB=VPWR for a well tap).
@@ -48,7 +50,60 @@ def analyse(report, top):
         if "(no matching pin)" in ln or "no matching pin" in ln:
             res["reasons"].append("pin: " + ln.strip())
     res["reasons"] = sorted(set(res["reasons"]), key=res["reasons"].index)
+    res["kinds"], res["property_mismatches"] = classify(txt)
+    if not res["matched_uniquely"] and not res["kinds"]:
+        res["kinds"] = ["no result"]
     return res, txt
+
+
+KINDS = ("net count mismatch", "device count mismatch", "pin mismatch", "property error", "net mismatch")
+PROP_LINE = re.compile(r"^\s*(\S+) circuit1: (\S+)\s+circuit2: (\S+)\s+\(delta=([^,]+), cutoff=([^)]+)\)")
+
+
+def classify(txt):
+    """The kinds of failure of a netgen report (the top cell's comparison, which comes last), in
+    KINDS order, and the property mismatches netgen lists:
+      net count mismatch     'Number of nets: .. **Mismatch**'
+      device count mismatch  'Number of devices: .. **Mismatch**' or a device class count mismatch
+      pin mismatch           'failed pin matching', a pin line with '**Mismatch**' or 'no matching pin'
+      property error         'Property errors were found' / 'match uniquely with property errors'
+      net mismatch           'Netlists do not match' with equal device and net counts (topology)"""
+    lines = txt.splitlines()
+    start = max((i for i, ln in enumerate(lines) if ln.startswith("Subcircuit summary:")), default=0)
+    top = lines[start:]
+    kinds = set()
+    section = None
+    for ln in top:
+        if ln.startswith("Subcircuit summary:"):
+            section = "summary"
+        elif ln.startswith("Subcircuit pins:"):
+            section = "pins"
+        elif ln.startswith("NET mismatches") or ln.startswith("Netlists "):
+            section = None
+        if "**Mismatch**" in ln:
+            if ln.startswith("Number of nets:"):
+                kinds.add("net count mismatch")
+            elif ln.startswith("Number of devices:") or section == "summary":
+                kinds.add("device count mismatch")
+            elif section == "pins":
+                kinds.add("pin mismatch")
+        if "failed pin matching" in ln or "no matching pin" in ln:
+            kinds.add("pin mismatch")
+        if "Property errors were found" in ln or "match uniquely with property errors" in ln:
+            kinds.add("property error")
+    if any("Netlists do not match" in ln for ln in top) and \
+            not kinds & {"net count mismatch", "device count mismatch"}:
+        kinds.add("net mismatch")
+    props, dev = [], None
+    for ln in lines:
+        if " vs. " in ln and ln.rstrip().endswith(":"):
+            dev = ln.strip().rstrip(":")
+            continue
+        m = PROP_LINE.match(ln)
+        if m:
+            props.append({"devices": dev, "property": m.group(1), "layout": m.group(2),
+                          "schematic": m.group(3), "delta": m.group(4), "cutoff": m.group(5)})
+    return [k for k in KINDS if k in kinds], props
 
 
 def lvs(layout, schematic, cell, out, run_dir=None, schem_cell=None, allow_shorts=()):
@@ -69,13 +124,14 @@ def lvs(layout, schematic, cell, out, run_dir=None, schem_cell=None, allow_short
     nodev = devless(layout, schematic, allow_shorts)
     missing = [p for p in (layout, schematic) if not os.path.isfile(p)]
     if missing:
-        v.update(reasons=["missing netlist: %s" % " ".join(missing)], matched_uniquely=False, **{"pass": False})
+        v.update(reasons=["missing netlist: %s" % " ".join(missing)], kinds=["missing netlist"], matched_uniquely=False,
+                 **{"pass": False})
     elif nodev is not None:
         # netgen does not compare circuits without devices ("has no elements ... Not checked."):
         # compare the port names instead (tap / fill cells)
         v.update(nodev)
     elif not os.path.exists(report):
-        v.update(reasons=["report not written"], matched_uniquely=False, **{"pass": False})
+        v.update(reasons=["report not written"], kinds=["no report"], matched_uniquely=False, **{"pass": False})
     else:
         res, _ = analyse(report, cell)
         v.update(res)
@@ -137,7 +193,7 @@ def devless(layout, schematic, allow_shorts=()):
         return None
     if d1 or d2 or _has_elements(layout) or _has_elements(schematic):
         return None
-    reasons = []
+    reasons, kinds = [], []
     shorts = []
     sj = os.path.splitext(layout)[0] + ".shorts.json"
     if os.path.isfile(sj):
@@ -148,14 +204,16 @@ def devless(layout, schematic, allow_shorts=()):
     for pair in shorts:
         if tuple(sorted(x.upper() for x in pair)) not in allowed:
             reasons.append("ports shorted in the layout: %s" % " = ".join(pair))
+            kinds.append("port short")
     p1 = list(p1) + [x for pair in shorts for x in pair if x not in p1]
     a, b = {p.upper() for p in p1}, {p.upper() for p in p2}
     if a != b:
         reasons.append("ports differ (no devices in either netlist): layout only %s, schematic only %s" %
                        (sorted(a - b), sorted(b - a)))
+        kinds.append("pin mismatch")
     return {"method": "port names (no devices)", "layout_ports": p1, "schematic_ports": p2,
             "shorted_ports": shorts, "allowed_shorts": [list(x) for x in allowed],
-            "matched_uniquely": not reasons, "reasons": reasons, "pass": not reasons}
+            "matched_uniquely": not reasons, "reasons": reasons, "kinds": sorted(set(kinds)), "pass": not reasons}
 
 
 def _has_elements(path):

@@ -74,3 +74,27 @@ def gds_layers(gds, top):
         i = ly.find_layer(l, d)
         return db.Region(t.begin_shapes_rec(i)).merged() if i is not None else db.Region()
     return ly, layer
+
+
+def case_outcome(case, r):
+    """Whether a gate verdict r is what the damage case expects: 'pass'; or a failure with exactly
+    the case's DRC rule ids ('rules', and the DRC run complete without tool errors), exactly its LVS
+    failure kinds ('lvs_kinds', lvs.classify), and its reason regex ('reason'). A failing case must
+    name at least one of these."""
+    if case["expect"] == "pass":
+        return bool(r.get("pass"))
+    if r.get("pass"):
+        return False
+    named = [k for k in ("rules", "lvs_kinds", "reason") if k in case]
+    if not named:
+        return False
+    ok = True
+    if "rules" in case:
+        rules = sorted({x["id"] for x in r.get("rules", [])})
+        ok = ok and rules == sorted(case["rules"]) and not r.get("errors") and r.get("complete", True) is not False
+    if "lvs_kinds" in case:
+        ok = ok and sorted(r.get("kinds") or []) == sorted(case["lvs_kinds"])
+    if "reason" in case:
+        text = " | ".join((r.get("reasons") or []) + (r.get("errors") or []))
+        ok = ok and re.search(case["reason"], text) is not None
+    return bool(ok)

@@ -89,19 +89,55 @@ def drc_one(cell, cell_dir, run):
     return res
 
 
-def run_case(case, cell_dir, schem_dir, run):
-    """Damaged copy + its gate. Returns the verdict with 'as_expected'."""
-    import json
-    import re
+def copy_cells(cell_dir, cdir):
+    """The views of every cell, copied to cdir/<cell>/ (the damage is then made on the copy)."""
     import shutil
-    import subprocess
-    d = sflib.mkdir(os.path.join(run, case["name"]))
-    cdir = sflib.mkdir(os.path.join(d, "cells"))
-    for c in CELLS:  # the other cells unchanged
+    for c in CELLS:
         sflib.mkdir(os.path.join(cdir, c))
         for e in (".gds", ".lef", ".mag"):
             if os.path.isfile(cell_file(cell_dir, c, e)):
                 shutil.copy(cell_file(cell_dir, c, e), cell_file(cdir, c, e))
+
+
+def run_gate(cell, layout, gate, cdir, schem_dir, d):
+    """Run one gate on cell (views in cdir) in layout 'cell' (bare) or 'wrap' (tap|cell|tap), in run
+    folder d. The same for a damaged copy and for the undamaged baseline. Returns the gate verdict."""
+    gds = cell_file(cdir, cell, ".gds")
+    top = cell
+    if layout == "wrap":
+        top = "wrap_" + cell
+        path = os.path.join(d, top + ".gds")
+        layouts.main(["wrap", "--cell", gds, "--tap", cell_file(cdir, "tap", ".gds"), "--out", path, "--top", top])
+        gds = path
+    elif layout != "cell":
+        raise SystemExit("unknown layout %s" % layout)
+    if gate == "magic":
+        return magic_drc.magic_drc(gds, top, os.path.join(d, "magic.json"))
+    if gate == "klayout":
+        return klayout_drc.klayout_drc(gds, top, os.path.join(d, "klayout.json"))
+    if gate == "lvs":
+        ex = x_extract.extract(gds, top, os.path.join(d, "ext"), os.path.join(d, "ext_run"), sim=False)
+        r = x_lvs.lvs(os.path.join(d, "ext", top + ".lvs.spice"), os.path.join(schem_dir, cell, cell + ".spice"),
+                      top, os.path.join(d, "lvs.json"))
+        r["extract_errors"] = ex["errors"]
+        return r
+    if gate == "lefcheck":
+        return lefcheck.check(cell_file(cdir, cell, ".lef"), gds, cell)
+    if gate == "magview":
+        # the GDS damaged, the .mag not: Magic's view must now differ from the GDS
+        return magview.magview(cell_file(cdir, cell, ".mag"), gds, cell, os.path.join(d, "magview.json"))
+    raise SystemExit("unknown gate %s" % gate)
+
+
+GATE_KEYS = ("pass", "total", "errors", "reasons", "error", "complete", "kinds", "property_mismatches")
+
+
+def run_case(case, cell_dir, schem_dir, run):
+    """Damaged copy + its gate. Returns the verdict with 'as_expected'."""
+    import subprocess
+    d = sflib.mkdir(os.path.join(run, case["name"]))
+    cdir = sflib.mkdir(os.path.join(d, "cells"))
+    copy_cells(cell_dir, cdir)  # the other cells unchanged
     cell = case["cell"]
     src = cell_file(cell_dir, cell, ".lef" if case["mode"] == "lefmove" else ".gds")
     dst = cell_file(cdir, cell, ".lef" if case["mode"] == "lefmove" else ".gds")
@@ -112,44 +148,11 @@ def run_case(case, cell_dir, schem_dir, run):
     if p.returncode != 0 or not os.path.isfile(dst):
         v.update(as_expected=False, error="damage.py failed: %s" % p.stderr.strip()[-500:])
         return v
-    gds = cell_file(cdir, cell, ".gds")
-    top = cell
-    if case["layout"] == "wrap":
-        top = "wrap_" + cell
-        path = os.path.join(d, top + ".gds")
-        layouts.main(["wrap", "--cell", gds, "--tap", cell_file(cdir, "tap", ".gds"), "--out", path, "--top", top])
-        gds = path
-    g = case["gate"]
-    if g == "magic":
-        r = magic_drc.magic_drc(gds, top, os.path.join(d, "magic.json"))
-    elif g == "klayout":
-        r = klayout_drc.klayout_drc(gds, top, os.path.join(d, "klayout.json"))
-    elif g == "lvs":
-        ex = x_extract.extract(gds, top, os.path.join(d, "ext"), os.path.join(d, "ext_run"), sim=False)
-        r = x_lvs.lvs(os.path.join(d, "ext", top + ".lvs.spice"), os.path.join(schem_dir, cell, cell + ".spice"),
-                      top, os.path.join(d, "lvs.json"))
-        r["extract_errors"] = ex["errors"]
-    elif g == "lefcheck":
-        r = lefcheck.check(cell_file(cdir, cell, ".lef"), gds, cell)
-    elif g == "magview":
-        # the GDS damaged, the .mag not: Magic's view must now differ from the GDS
-        r = magview.magview(cell_file(cdir, cell, ".mag"), gds, cell, os.path.join(d, "magview.json"))
-    else:
-        raise SystemExit("unknown gate %s" % g)
-    v["gate_verdict"] = {k: r.get(k) for k in ("pass", "total", "errors", "reasons", "error", "complete")}
-    rules = sorted({x["id"] for x in r.get("rules", [])})
-    v["rules"] = rules
-    text = " | ".join((r.get("reasons") or []) + (r.get("errors") or []))
-    v["reason_text"] = text
-    if case["expect"] == "pass":
-        v["as_expected"] = bool(r["pass"])
-    else:
-        ok = not r["pass"]
-        if "rules" in case:
-            ok = ok and rules == sorted(case["rules"]) and not r.get("errors") and r.get("complete", True) is not False
-        if "reason" in case:
-            ok = ok and re.search(case["reason"], text) is not None
-        v["as_expected"] = bool(ok)
+    r = run_gate(cell, case["layout"], case["gate"], cdir, schem_dir, d)
+    v["gate_verdict"] = {k: r.get(k) for k in GATE_KEYS}
+    v["rules"] = sorted({x["id"] for x in r.get("rules", [])})
+    v["reason_text"] = " | ".join((r.get("reasons") or []) + (r.get("errors") or []))
+    v["as_expected"] = sflib.case_outcome(case, r)
     v["pass"] = v["as_expected"]
     return v
 
