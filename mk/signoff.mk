@@ -11,7 +11,8 @@
 #   make views      LEF vs GDS, Magic .mag -> GDS XOR        -> build/signoff/views/<cell>.json
 #   make xorguard   none of our cells equals a sky130_fd_sc_hd cell -> build/signoff/xor/xor.json
 #   make taprow     rows at the spec's tap_spacing_sites (must pass) and one site more (must fail LU)
-#   make signoff-cases  damaged copies (tests/cases/signoff/damage_cases.json) -> build/signoff/cases/
+#   make signoff-cases  damaged copies (tests/cases/signoff/damage_cases.json) -> build/signoff/cases/,
+#                   and every gate they use on the undamaged cells -> build/signoff/baseline/
 # Cells come from $(SIGNOFF_CELL_DIR)/<cell>/<cell>.{gds,mag,lef} (make cells). Tools use <= 2 threads.
 # Each target exits non-zero when its verdict fails; the verdict JSONs are what tests read.
 
@@ -51,4 +52,5 @@ taprow:
 	$(SIGNOFF) taprow $(SIGNOFF_ARGS) --run $(SIGNOFF_DIR)/taprow
 
 signoff-cases:
+	$(SIGNOFF) baseline $(SIGNOFF_ARGS) --run $(SIGNOFF_DIR)/baseline
 	$(SIGNOFF) case $(SIGNOFF_ARGS) --run $(SIGNOFF_DIR)/cases

@@ -1,7 +1,7 @@
 """Damaged copies and past-the-limit cases (tests/cases/signoff/damage_cases.json, made at test time
-by flow/signoff/damage.py): each must pass or fail exactly as the case says, for the expected reason
-(an LVS case for exactly its kinds of failure); and the latch-up row at the spec's
-tap_spacing_sites passes Magic full DRC while one site more fails with LU.2/LU.3 only."""
+by flow/signoff/damage.py): each must pass or fail exactly as the case says, for the expected reason;
+the undamaged cells pass every gate the cases use, in the same layouts; and the latch-up row at the
+spec's tap_spacing_sites passes Magic full DRC while one site more fails with LU.2/LU.3 only."""
 import itertools
 import json
 import sys
@@ -16,6 +16,7 @@ import sflib  # noqa: E402
 RUN = RUN_ROOT / "cases"
 CASE_LIST = json.loads(CASES.read_text())["cases"]
 NAMES = [c["name"] for c in CASE_LIST]
+BASELINES = sorted({(c["cell"], c["layout"], c["gate"]) for c in CASE_LIST})
 LVS_FAIL = [c for c in CASE_LIST if c["gate"] == "lvs" and c["expect"] == "fail"]
 
 
@@ -23,6 +24,7 @@ LVS_FAIL = [c for c in CASE_LIST if c["gate"] == "lvs" and c["expect"] == "fail"
 def cases():
     ensure_cells()
     run_signoff("case", RUN / "damage")
+    run_signoff("baseline", RUN / "baseline")
     run_signoff("taprow", RUN / "taprow")
     return RUN
 
@@ -34,10 +36,20 @@ def test_damaged_copy(cases, name):
                                                           "damage_stdout", "damage_stderr")})
 
 
-def test_damaged_copy_baseline(cases):
-    """The undamaged cells pass the gates the damaged ones fail (so a failure is the damage's)."""
-    base = verdict(RUN_ROOT / "cases" / "damage" / "li1_space_at_rule_magic.json")
-    assert base["as_expected"]
+@pytest.mark.parametrize("cell,layout,gate", BASELINES)
+def test_damaged_copy_baseline(cases, cell, layout, gate):
+    """The undamaged cells pass every gate the damaged copies are checked by, in the same layout
+    (so a case's failure is its damage's)."""
+    v = verdict(cases / "baseline" / f"{cell}_{layout}_{gate}.json")
+    g = v["gate_verdict"]
+    assert (v["cell"], v["layout"], v["gate"]) == (cell, layout, gate)
+    assert v["pass"] and g["pass"], short(v)
+    if gate in ("magic", "klayout"):
+        assert g["total"] == 0 and g["complete"] is not False and not g["errors"], short(v)
+    elif gate == "lvs":
+        assert not g["kinds"] and not g["reasons"], short(v)
+    else:
+        assert not g["errors"], short(v)
 
 
 def test_lvs_cases_name_their_kind():

@@ -21,6 +21,8 @@
   signoff.py case    --name NAME [--cases tests/cases/signoff/damage_cases.json]
       make the damaged copy with damage.py, run its gate, compare with the expectation
                                       -> <run>/<name>.json (default build/signoff/cases)
+  signoff.py baseline [--cases ...]  every (cell, layout, gate) of the cases on the undamaged cells
+                                      -> <run>/<cell>_<layout>_<gate>.json (default build/signoff/baseline)
 Every verdict JSON has "pass"; tools' exit codes are never used as verdicts.
 """
 import argparse
@@ -157,9 +159,30 @@ def run_case(case, cell_dir, schem_dir, run):
     return v
 
 
+def baseline_name(cell, layout, gate):
+    return "%s_%s_%s" % (cell, layout, gate)
+
+
+def run_baseline(cases, cell_dir, schem_dir, run):
+    """Every (cell, layout, gate) the cases use, on the undamaged cells: each must pass.
+    -> <run>/<cell>_<layout>_<gate>.json"""
+    out = {}
+    for key in sorted({(c["cell"], c["layout"], c["gate"]) for c in cases}):
+        nm = baseline_name(*key)
+        d = sflib.mkdir(os.path.join(run, nm))
+        cdir = sflib.mkdir(os.path.join(d, "cells"))
+        copy_cells(cell_dir, cdir)
+        r = run_gate(key[0], key[1], key[2], cdir, schem_dir, d)
+        v = {"cell": key[0], "layout": key[1], "gate": key[2], "gate_verdict": {k: r.get(k) for k in GATE_KEYS},
+             "rules": sorted({x["id"] for x in r.get("rules", [])}), "pass": bool(r.get("pass"))}
+        sflib.write_json(os.path.join(run, nm + ".json"), v)
+        out[nm] = v
+    return out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser()
-    ap.add_argument("gate", choices=["drc", "extract", "lvs", "views", "xor", "taprow", "case"])
+    ap.add_argument("gate", choices=["drc", "extract", "lvs", "views", "xor", "taprow", "case", "baseline"])
     ap.add_argument("--name", nargs="*")
     ap.add_argument("--cases", default=os.path.join(ROOT, "tests", "cases", "signoff", "damage_cases.json"))
     ap.add_argument("--cells", nargs="+", default=CELLS)
@@ -232,6 +255,13 @@ def main(argv=None):
             ok &= r["pass"]
             print("case %-40s %s expect=%s rules=%s %s" % (nm, "as expected" if r["pass"] else "NOT AS EXPECTED",
                   case[0]["expect"], r.get("rules"), (r.get("reason_text") or r.get("error") or "")[:200]))
+    elif a.gate == "baseline":
+        import json
+        cases = json.load(open(a.cases))["cases"]
+        for nm, r in run_baseline(cases, cell_dir, sflib.absp(a.schematic_dir), run).items():
+            ok &= r["pass"]
+            print("baseline %-28s %s %s" % (nm, "PASS" if r["pass"] else "FAIL", r["rules"] or r["gate_verdict"].get("reasons")
+                                            or r["gate_verdict"].get("errors") or ""))
     elif a.gate == "taprow":
         import json
         import taprow
