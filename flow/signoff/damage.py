@@ -10,6 +10,23 @@
         add an isolated nsdm box of the given width (nsdm.2 min width 0.38 outside areaid:ce) where
         there is no diff/tap/poly within 0.3 um and no nsdm within 0.4 um (if the cell has no
         such spot: 3 um left of the cell extent); the spot does not depend on the width: KLayout's deck must flag it, Magic has no implant rules.
+  damage.py spur    --gds C.gds --out X.gds --layer 68/20 --width 0.135 --rule 0.14 [--space 0.14] [--length 0.28]
+        width: add a spur --width wide and --length long to the longest straight horizontal edge of
+        the layer that has room for it, pointing away from its polygon (same net), inside the cell
+        extent and two spacings from its left and right edges. The spot is chosen for a --rule wide
+        footprint, so the at-rule and under-rule copies put the spur at the same place. Checked
+        afterwards: no spacing below --space (nor within 10 nm of it near the spur), as many polygons
+        as before, and the only width below --rule is the spur's.
+  damage.py enclose --gds C.gds --out X.gds --layer 68/20 --via 67/44 --target 0.025 --rule 0.03
+        enclosure (a rule on every side, e.g. met1.4 of mcon; not the directional li.5): cut one
+        polygon of the layer along a straight line parallel to one of its sides so that the contacts
+        (--via) nearest that side are enclosed by exactly --target there. The cut must leave the
+        polygon in one piece, keep every other contact of the layer (--keep) at least 0.1 um inside,
+        and no label of the layer in the part cut off; the layer's pin shapes (datatype 16) are cut
+        along the same line. The polygon and side are chosen for both --rule and --target (the same
+        place for the at-rule and under-rule copies). Checked afterwards: the enclosure of --via is
+        >= --rule everywhere (target at rule) or below it only at --target, and no width or spacing
+        of the layer fell below --min-width / --space (default 0.14).
   damage.py nocontact --gds C.gds --out X.gds
         remove the only licon of one poly gate node (LVS must fail; the node floats).
   damage.py swaplabels --gds C.gds --out X.gds [--a D --b CLK]
@@ -18,8 +35,8 @@
         cut an inner node: of the li1 islands that run the cell's height (output lanes tying n to p)
         and carry no pin label, take the --index-th from the left and remove a 0.2 um band across its
         middle, so its nfet and pfet sides part (LVS must fail).
-  damage.py lefmove --lef C.lef --out X.lef [--pin D] [--dx 0.46]
-        move every RECT of one LEF pin by dx um (the LEF-vs-layout check must fail).
+  damage.py lefmove --lef C.lef --out X.lef [--pin D] [--dx 0.46] [--dy 0]
+        move every RECT of one LEF pin by (dx, dy) um (the LEF-vs-layout check must fail; 0 must pass).
 Every mode prints a JSON line describing what it changed.
 """
 import argparse
@@ -173,6 +190,181 @@ def do_implant(a):
             "box_um": [um(box.left), um(box.bottom), um(box.right), um(box.top)]}
 
 
+def extent_box(ly, top):
+    for (l, d) in ((235, 4), (81, 4)):
+        i = ly.find_layer(l, d)
+        if i is not None and not top.bbox_per_layer(i).empty():
+            return top.bbox_per_layer(i)
+    return top.bbox()
+
+
+def do_spur(a):
+    import klayout.db as db
+    ly, top = load(a.gds)
+    li = layer(ly, a.layer)
+    reg = region(ly, top, a.layer)
+    w, rule = int(round(a.width / DBU)), int(round(a.rule / DBU))
+    space = int(round((a.space or a.rule) / DBU))
+    length = int(round((a.length or 2 * a.rule) / DBU))
+    foot = max(w, rule)
+    if reg.space_check(space, False, db.Metrics.Euclidian).count():
+        raise SystemExit("layer %s already has spacing below %g" % (a.layer, space * DBU))
+    # inside the cell extent, and at least two spacings from its left and right edges (neighbours)
+    ext = extent_box(ly, top)
+    inner = db.Region(db.Box(ext.left + 2 * space, ext.bottom, ext.right - 2 * space, ext.top))
+    edges = []
+    for p in reg.each():
+        for e in p.each_edge():
+            if e.dy() == 0 and abs(e.dx()) >= foot + 2 * space:
+                edges.append(e)
+    # longest first, then top to bottom, left to right: independent of --width
+    edges.sort(key=lambda e: (-abs(e.dx()), -e.p1.y, min(e.p1.x, e.p2.x)))
+    for e in edges:
+        x0, x1 = min(e.p1.x, e.p2.x), max(e.p1.x, e.p2.x)
+        y = e.p1.y
+        # KLayout hulls are clockwise: the interior is on the right of an edge, so an edge running
+        # in +x has the polygon below it and the spur goes up
+        up = e.p2.x > e.p1.x
+        for x in range(x0 + space, x1 - space - foot + 1, 50):
+            x = (x // 5) * 5
+            fb = db.Box(x, y, x + foot, y + length) if up else db.Box(x, y - length, x + foot, y)
+            if not (db.Region(fb) - inner).is_empty():
+                continue
+            # clear of every other shape by more than the spacing (10 nm more: the spur tests width only)
+            footreg = (reg + db.Region(fb)).merged()
+            if footreg.count() != reg.count() or footreg.space_check(space + 10, False, db.Metrics.Euclidian).count() \
+                    != reg.space_check(space + 10, False, db.Metrics.Euclidian).count():
+                continue
+            box = db.Box(x, y, x + w, y + length) if up else db.Box(x, y - length, x + w, y)
+            newreg = (reg + db.Region(box)).merged()
+            if newreg.count() != reg.count() or newreg.space_check(space, False, db.Metrics.Euclidian).count():
+                continue
+            old_w = reg.width_check(rule, False, db.Metrics.Euclidian).count()
+            viol = newreg.width_check(rule, False, db.Metrics.Euclidian)
+            if w >= rule:
+                if viol.count() != old_w:
+                    continue
+            elif old_w or not viol.count() or any(ep.distance() != w for ep in viol.each()):
+                continue
+            top.shapes(li).insert(box)
+            ly.write(a.out)
+            return {"mode": "spur", "layer": a.layer, "width_um": um(w), "length_um": um(length),
+                    "box_um": [um(box.left), um(box.bottom), um(box.right), um(box.top)],
+                    "edge_um": [um(x0), um(y), um(x1), um(y)], "width_violations": viol.count()}
+    raise SystemExit("no room for a spur on %s" % a.layer)
+
+
+SIDES = ("bottom", "top", "left", "right")
+
+
+def cut_plane(p_box, side, line):
+    """The box of p_box that stays when cutting at coordinate `line` on `side`."""
+    import klayout.db as db
+    b = p_box.enlarged(10, 10)
+    if side == "bottom":
+        return db.Box(b.left, line, b.right, b.top)
+    if side == "top":
+        return db.Box(b.left, b.bottom, b.right, line)
+    if side == "left":
+        return db.Box(line, b.bottom, b.right, b.top)
+    return db.Box(b.left, b.bottom, line, b.top)
+
+
+def cut_line(cs, side, enc):
+    """Where to cut so that the contacts nearest `side` are enclosed by enc there."""
+    if side == "bottom":
+        return min(c.bottom for c in cs) - enc
+    if side == "top":
+        return max(c.top for c in cs) + enc
+    if side == "left":
+        return min(c.left for c in cs) - enc
+    return max(c.right for c in cs) + enc
+
+
+def beyond(p_box, side, line):
+    """True when the polygon reaches past the cut line (something to cut)."""
+    return {"bottom": p_box.bottom < line, "top": p_box.top > line,
+            "left": p_box.left < line, "right": p_box.right > line}[side]
+
+
+def do_enclose(a):
+    import klayout.db as db
+    ly, top = load(a.gds)
+    metal = region(ly, top, a.layer)
+    vias = db.Region(top.begin_shapes_rec(layer(ly, a.via)))
+    l, d = (int(x) for x in a.layer.split("/"))
+    keep = db.Region()
+    for spec in (a.keep or []):
+        keep += db.Region(top.begin_shapes_rec(layer(ly, spec)))
+    labels = []
+    ti = ly.find_layer(l, 5)
+    if ti is not None:
+        it = top.begin_shapes_rec(ti)
+        while not it.at_end():
+            if it.shape().is_text():
+                labels.append(it.shape().text.transformed(it.trans()))
+            it.next()
+    target, rule = int(round(a.target / DBU)), int(round(a.rule / DBU))
+    space = int(round((a.space or 0.14) / DBU))
+    minw = int(round((a.min_width or 0.14) / DBU))
+    margin = 100
+    if metal.enclosing_check(vias, rule, False, db.Metrics.Euclidian).count():
+        raise SystemExit("%s already encloses %s by less than %g" % (a.layer, a.via, a.rule))
+    polys = sorted(metal.each(), key=lambda p: (-p.bbox().width(), p.bbox().bottom, p.bbox().left))
+    for p in polys:
+        pr = db.Region(p)
+        cs = [c.bbox() for c in vias.each() if (db.Region(c) - pr).is_empty()]
+        if not cs:
+            continue
+        for side in SIDES:
+            ok = True
+            cuts = {}
+            for enc in sorted({target, rule}):
+                line = cut_line(cs, side, enc)
+                if not beyond(p.bbox(), side, line):
+                    ok = False
+                    break
+                half = db.Region(cut_plane(p.bbox(), side, line))
+                newp = pr & half
+                off = pr - half
+                hit = [t for t in labels if not off.sized(1).interacting(
+                    db.Region(db.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1))).is_empty()]
+                if newp.count() != 1 or not keep.interacting(off.sized(margin)).is_empty() or hit:
+                    ok = False
+                    break
+                cuts[enc] = (line, newp, off)
+            if not ok:
+                continue
+            line, newp, off = cuts[target]
+            newmetal = (metal - pr + newp).merged()
+            viol = newmetal.enclosing_check(vias, rule, False, db.Metrics.Euclidian)
+            if target >= rule:
+                if viol.count():
+                    continue
+            elif not viol.count() or any(ep.distance() != target for ep in viol.each()):
+                continue
+            if newmetal.width_check(minw, False, db.Metrics.Euclidian).count() > \
+                    metal.width_check(minw, False, db.Metrics.Euclidian).count() or \
+                    newmetal.space_check(space, False, db.Metrics.Euclidian).count() > \
+                    metal.space_check(space, False, db.Metrics.Euclidian).count():
+                continue
+            for dt in (d, 16):
+                i = ly.find_layer(l, dt)
+                if i is None:
+                    continue
+                shapes = db.Region(top.begin_shapes_rec(i))
+                if dt != d and shapes.interacting(off).is_empty():
+                    continue
+                top.shapes(i).clear()
+                top.shapes(i).insert((shapes - off).merged() if dt != d else newmetal)
+            ly.write(a.out)
+            pb = p.bbox()
+            return {"mode": "enclose", "layer": a.layer, "via": a.via, "side": side, "target_um": um(target),
+                    "cut_at_um": um(line), "contacts": len(cs), "enclosure_violations": viol.count(),
+                    "polygon_bbox_um": [um(pb.left), um(pb.bottom), um(pb.right), um(pb.top)]}
+    raise SystemExit("no polygon of %s can be cut to enclose %s by %g" % (a.layer, a.via, a.target))
+
+
 def do_nocontact(a):
     import klayout.db as db
     ly, top = load(a.gds)
@@ -251,18 +443,19 @@ def do_lefmove(a):
             nums = re.findall(r"-?\d+(?:\.\d+)?", s)
             x1, y1, x2, y2 = (float(v) for v in nums[:4])
             indent = ln[:len(ln) - len(ln.lstrip())]
-            ln = "%sRECT %.3f %.3f %.3f %.3f ;" % (indent, x1 + a.dx, y1, x2 + a.dx, y2)
+            ln = "%sRECT %.3f %.3f %.3f %.3f ;" % (indent, x1 + a.dx, y1 + a.dy, x2 + a.dx, y2 + a.dy)
             moved += 1
         out.append(ln)
     if not moved:
         raise SystemExit("pin %s has no RECT in %s" % (a.pin, a.lef))
     open(a.out, "w").write("\n".join(out))
-    return {"mode": "lefmove", "pin": a.pin, "dx_um": a.dx, "rects": moved}
+    return {"mode": "lefmove", "pin": a.pin, "dx_um": a.dx, "dy_um": a.dy, "rects": moved}
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser()
-    ap.add_argument("mode", choices=["space", "implant", "nocontact", "swaplabels", "cutlane", "lefmove"])
+    ap.add_argument("mode", choices=["space", "implant", "spur", "enclose", "nocontact", "swaplabels", "cutlane",
+                                     "lefmove"])
     ap.add_argument("--gds")
     ap.add_argument("--lef")
     ap.add_argument("--out", required=True)
@@ -270,10 +463,16 @@ def main(argv=None):
     ap.add_argument("--target", type=float, default=0.165)
     ap.add_argument("--rule", type=float, default=0.17)
     ap.add_argument("--width", type=float, default=0.375)
+    ap.add_argument("--space", type=float)
+    ap.add_argument("--length", type=float)
+    ap.add_argument("--via")
+    ap.add_argument("--keep", nargs="*")
+    ap.add_argument("--min-width", type=float)
     ap.add_argument("--a", default="D")
     ap.add_argument("--b", default="CLK")
     ap.add_argument("--pin", default="D")
     ap.add_argument("--dx", type=float, default=0.46)
+    ap.add_argument("--dy", type=float, default=0.0)
     ap.add_argument("--index", type=int, default=4)
     a = ap.parse_args(argv)
     if a.mode == "space":
@@ -282,6 +481,10 @@ def main(argv=None):
     elif a.mode == "implant":
         a.layer = a.layer or "93/44"
         r = do_implant(a)
+    elif a.mode == "spur":
+        r = do_spur(a)
+    elif a.mode == "enclose":
+        r = do_enclose(a)
     elif a.mode == "nocontact":
         r = do_nocontact(a)
     elif a.mode == "swaplabels":
