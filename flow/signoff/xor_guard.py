@@ -4,6 +4,7 @@
 usage: xor_guard.py --gds build/cells/detff/detff.gds [--gds ...] --out verdict.json
                     [--kit $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds]
                     [--threshold 0.2]
+       xor_guard.py --gds ... --survey survey.json   (the figures below)
 
 Measure. For one of our cells A and one kit cell B, the layers diffusion (diff 65/20, tap 65/44),
 poly 66/20 and met1 68/20 (flattened, merged) are compared in a placement P of B:
@@ -19,7 +20,7 @@ shapes of one layer were moved is still aligned exactly through the boxes of the
 A is a copy of B when f(A, B) <= threshold; pass = no copy of any kit cell.
 
 Threshold 0.2, from the distribution of f on this kit (sky130_fd_sc_hd, 446 cells) measured with
-this code (a scratch script under build/, not committed):
+this code (`xor_guard.py --survey OUT.json --gds ...`: ~4 min on one core, not part of any gate):
   - our cells against their closest kit cell: detff 0.433 (lpflow_clkinvkapwr_16), tap 0.431
     (fill_2), fill 0.354 (fill_1: our fill is two met1 rails of a 2.38 um row, the kit's of a
     2.72 um row). 0.2 keeps a margin of 0.15 under the closest of them.
@@ -183,14 +184,67 @@ def guard(gds_list, kit_path, out, threshold=THRESHOLD):
     return res
 
 
+def survey(gds_list, kit_path, out, limit=0.35, steps=(0.01, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35)):
+    """The figures the threshold is chosen from: our cells' closest kit cell (exact), the kit pairs
+    and each kit cell's closest other kit cell with f <= limit (counted at each step), and each kit
+    cell's largest merged shape as a share of its compared area (rails = spanning 90 % of the width)."""
+    kit = db.Layout()
+    kit.read(kit_path)
+    kc = [(c.name, cell_layers(kit, c)) for c in kit.each_cell()]
+    ka = [[r.area() for r in regs] for _, regs in kc]
+    res = {"kit": kit_path, "kit_cells": len(kc), "ours": {}}
+    for g in gds_list:
+        ly = db.Layout()
+        ly.read(g)
+        top = ly.top_cells()[0]
+        regs = cell_layers(ly, top)
+        fs = sorted((compare(regs, kregs, 1.0)[0], n) for n, kregs in kc)
+        res["ours"][top.name] = [{"kit_cell": n, "fraction": round(f, 4)} for f, n in fs[:5] if f is not None]
+    pairs, nearest = [], [None] * len(kc)
+    for i in range(len(kc)):
+        for j in range(i + 1, len(kc)):
+            f = compare(kc[i][1], kc[j][1], limit, ka[i], ka[j])[0]
+            if f is None:
+                continue
+            pairs.append(f)
+            for a, b in ((i, j), (j, i)):
+                if nearest[a] is None or f < nearest[a][0]:
+                    nearest[a] = (f, kc[b][0])
+    n_pairs = len(kc) * (len(kc) - 1) // 2
+    res["kit_pairs"] = {"pairs": n_pairs, "at_or_below": {str(t): sum(f <= t for f in pairs) for t in steps}}
+    res["kit_nearest"] = {"at_or_below": {str(t): sum(1 for x in nearest if x and x[0] <= t) for t in steps},
+                          "twins": sorted([kc[i][0], x[1]] for i, x in enumerate(nearest) if x and x[0] == 0)}
+    shares = []
+    for (name, regs), areas in zip(kc, ka):
+        total = sum(areas)
+        if not total:
+            continue
+        w = bbox_of(regs).width()
+        allp = [(p.area(), p.bbox().width() >= 0.9 * w) for r in regs for p in r.each()]
+        shares.append({"cell": name, "largest": round(max(a for a, _ in allp) / total, 4),
+                       "largest_non_rail": round(max([a for a, rail in allp if not rail] or [0]) / total, 4)})
+    res["largest_shape_share"] = shares
+    res["non_rail_share_at_or_below"] = {str(t): sum(s["largest_non_rail"] <= t for s in shares) for t in steps}
+    with open(out, "w") as fh:
+        json.dump(res, fh, indent=1)
+    return res
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--gds", action="append", required=True)
     ap.add_argument("--kit", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                                   "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"))
-    ap.add_argument("--out", required=True)
+    ap.add_argument("--out")
     ap.add_argument("--threshold", type=float, default=THRESHOLD)
+    ap.add_argument("--survey", metavar="OUT.json", help="write the figures the threshold is chosen from")
     a = ap.parse_args()
+    if a.survey:
+        r = survey([os.path.abspath(g) for g in a.gds], a.kit, a.survey)
+        print(json.dumps({k: r[k] for k in ("ours", "kit_pairs", "kit_nearest", "non_rail_share_at_or_below")})[:3000])
+        return
+    if not a.out:
+        ap.error("--out is required")
     r = guard([os.path.abspath(g) for g in a.gds], a.kit, a.out, a.threshold)
     print("xor guard: %s, %d cells x %d kit cells, threshold %g; copies: %s %s" % (
         "PASS" if r["pass"] else "FAIL", len(r["cells"]), r["kit_cells"], r["threshold"],
