@@ -9,6 +9,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -32,6 +33,14 @@ def run():
     return pnr_flow.ensure_flow()
 
 
+def test_flow_make_exit_code(run):
+    """Every step of `make block sta` passed: a failed check or a crash reaches make's exit code."""
+    rc = pnr_flow.make_rc()
+    assert rc == 0, f"make -f mk/pnr.mk block sta exited {rc}; make.log ends:\n{pnr_flow.make_log_tail(run)}"
+    for ok in ("pnr.ok", "taps.ok", "signoff.ok", *(f"{c}/sta.ok" for c in slf_spec.ci_corners(SPEC))):
+        assert (run / ok).exists(), f"make exited 0 without {ok}"
+
+
 # ------------------------------------------------------------------------------------------ route
 def test_route_finished_without_router_drc(run):
     v = kv(need(run / "pnr_verdict.txt"))
@@ -44,13 +53,16 @@ def test_route_finished_without_router_drc(run):
 
 
 # -------------------------------------------------------------------------------------- sign-off
-def _signoff(run):
-    return json.loads(need(run / "signoff_verdict.json").read_text())
+def _signoff(run, mk=None):
+    return json.loads(need(run / "signoff_verdict.json", mk).read_text())
 
 
-@pytest.mark.parametrize("gate", ["merge", "magic_drc", "klayout_drc"])
-def test_block_drc_zero(run, gate):
-    v = _signoff(run)
+DRC_GATES = ["merge", "magic_drc", "klayout_drc"]
+
+
+def check_block_drc(run, gate, mk=None):
+    """The block DRC gate on run folder `run`; mk = (exit code, start) of its make (default: the flow's)."""
+    v = _signoff(run, mk)
     assert gate in v, f"{gate} did not run"
     g = v[gate]
     assert g["pass"], f"{gate}: {json.dumps(g, indent=1)[:3000]}"
@@ -58,12 +70,80 @@ def test_block_drc_zero(run, gate):
         assert g["total"] == 0
 
 
-def test_block_lvs_match(run):
-    v = _signoff(run)
+def check_block_lvs(run, mk=None):
+    v = _signoff(run, mk)
     assert v.get("extract", {}).get("pass"), f"extraction: {v.get('extract')}"
     assert v.get("lvs", {}).get("pass"), f"LVS: {json.dumps(v.get('lvs'), indent=1)}"
     report = Path(v["lvs"]["report"]).read_text()
     assert "Circuits match uniquely." in report
+
+
+@pytest.mark.parametrize("gate", DRC_GATES)
+def test_block_drc_zero(run, gate):
+    check_block_drc(run, gate)
+
+
+def test_block_lvs_match(run):
+    check_block_lvs(run)
+
+
+def _copy_run(run, name):
+    """A run folder of its own, started as a copy of the finished run (its PASS verdicts included; file
+    times kept, so make reruns only what a changed input feeds)."""
+    dst = run.parent / f"{run.name}_{name}"
+    shutil.rmtree(dst, ignore_errors=True)
+    shutil.copytree(run, dst, ignore=shutil.ignore_patterns("make.rc", "make.log"))
+    assert all(g["pass"] for g in _signoff(dst).values())      # the PASS that must not outlive a failure
+    return dst
+
+
+def _cell_gds(first):
+    cells = ROOT / "build" / "cells"
+    return "PNR_CELL_GDS=" + " ".join(map(str, [first] + [need(cells / c / f"{c}.gds") for c in ("tap", "fill")]))
+
+
+def _assert_block_gates_fail(d, mk):
+    for gate in DRC_GATES:
+        with pytest.raises(AssertionError):
+            check_block_drc(d, gate, mk)
+    with pytest.raises(AssertionError):
+        check_block_lvs(d, mk)
+
+
+def test_signoff_crash_fails_the_block_gates(run):
+    """A truncated copy of detff.gds given to the block sign-off: the merge crashes, the step and make exit
+    non-zero, the verdict left behind names the crash, no gate passes, and the block's DRC and LVS gates
+    fail on that folder."""
+    d = _copy_run(run, "crash")
+    good = need(ROOT / "build" / "cells" / "detff" / "detff.gds").read_bytes()
+    bad = d / "cells" / "detff.gds"
+    bad.parent.mkdir()
+    bad.write_bytes(good[: len(good) // 2])
+    mk = pnr_flow.run_make(d, ["block"], [_cell_gds(bad)])
+    log = pnr_flow.make_log_tail(d, 30)
+    assert mk[0] != 0, f"make exited 0 on a truncated cell GDS:\n{log}"
+    assert "timed.sh: signoff failed" in log, log                      # the sign-off step failed, not another
+    v = _signoff(d, mk)
+    assert not v["merge"]["pass"], v["merge"]
+    assert any("merge crashed" in f and "detff.gds" in f for f in v["merge"]["fails"]), v["merge"]
+    assert not [name for name, g in v.items() if g["pass"]], v
+    assert not (d / "block.gds").exists() and not (d / "signoff.ok").exists()
+    assert kv(need(d / "merge_verdict.txt", mk))["verdict"] == "FAIL"
+    _assert_block_gates_fail(d, mk)
+
+
+def test_missing_input_leaves_no_usable_pass(run):
+    """A cell GDS that does not exist: make cannot start the sign-off step at all (so the step cannot
+    remove its old verdict) and exits non-zero; the old PASS verdict is still on disk, and the driver
+    refuses it as older than the failed make, so the block's DRC and LVS gates fail."""
+    d = _copy_run(run, "noinput")
+    mk = pnr_flow.run_make(d, ["block"], [_cell_gds(d / "cells" / "detff.gds")])
+    log = pnr_flow.make_log_tail(d, 30)
+    assert mk[0] != 0 and "No rule to make target" in log, log
+    assert (d / "signoff_verdict.json").exists()
+    with pytest.raises(AssertionError, match="predates this make, which failed"):
+        need(d / "signoff_verdict.json", mk)
+    _assert_block_gates_fail(d, mk)
 
 
 # ------------------------------------------------------------------------------------------- STA
@@ -143,6 +223,27 @@ def test_tap_and_library_cases(case, ok, reason):
         assert fails and any(re.search(reason, f) for f in fails), fails
 
 
+@pytest.mark.parametrize("case,rc,verdict", [
+    ("taps_at_limit.def.txt", 0, "PASS"),
+    ("taps_pitch_past.def.txt", 1, "FAIL"),
+    ("no_such.def.txt", 1, None),                  # the step crashes: no verdict at all
+])
+def test_check_taps_step_exit_code(tmp_path, case, rc, verdict):
+    """The tap step as make runs it: it removes the old verdict first (a PASS planted here), writes its
+    verdict, and exits non-zero on FAIL or on a crash."""
+    out = tmp_path / "taps_verdict.txt"
+    out.write_text("verdict=PASS\n")
+    tap_lef = tmp_path / "tap.lef"
+    tap_lef.write_text("MACRO tap\n  SIZE 0.92 BY 2.38 ;\nEND tap\n")
+    r = subprocess.run([sys.executable, str(ROOT / "flow/pnr/check_taps.py"), "--def", str(CASES / "pnr" / case),
+                        "--tap-lef", str(tap_lef), "--out", str(out)], capture_output=True, text=True)
+    assert r.returncode == rc, r.stdout + r.stderr
+    if verdict is None:
+        assert not out.exists()
+    else:
+        assert kv(out)["verdict"] == verdict
+
+
 def _tapcell_def(tmp_path, D, tap_w=0.92):
     tap_lef = tmp_path / "tap.lef"
     tap_lef.write_text(f"VERSION 5.8 ;\nMACRO tap\n  CLASS CORE WELLTAP ;\n  ORIGIN 0 0 ;\n  SIZE {tap_w} BY 2.38 ;\n"
@@ -199,18 +300,21 @@ def test_tapcell_distance_semantics(tmp_path):
 STA_CASES = CASES / "pnr" / "sta"
 
 
-def _sta_case(tmp_path, lib, sdc):
+def _sta_case(tmp_path, lib, sdc, spef="twoff.spef.txt"):
+    """sta.tcl on a case, in a run folder where a stale PASS verdict was planted; (exit code, verdict or
+    None when the step left none)."""
     out = tmp_path / "run"
-    out.mkdir()
+    (out / "tt").mkdir(parents=True)
+    (out / "tt" / "sta_verdict.txt").write_text("verdict=PASS\n")
     spec_tcl = out / "tt.spec.tcl"
     spec_tcl.write_text(slf_spec.tcl_vars(SPEC, "tt"))
     env = dict(os.environ, SLF_OUT=str(out), SLF_SPEC_TCL=str(spec_tcl), SLF_LIB=str(STA_CASES / lib),
                SLF_TOP="twoff", SLF_NETLIST=str(STA_CASES / "twoff.v"), SLF_SDC=str(STA_CASES / sdc),
-               SLF_SPEF=str(STA_CASES / "twoff.spef.txt"))
+               SLF_SPEF=str(STA_CASES / spef))
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "flow/pnr/sta.tcl")],
                        env=env, capture_output=True, text=True)
-    v = kv(out / "tt" / "sta_verdict.txt")
-    return r.returncode, v
+    v = out / "tt" / "sta_verdict.txt"
+    return r.returncode, (kv(v) if v.exists() else None)
 
 
 @pytest.mark.parametrize("lib,sdc,ok,reason", [
@@ -232,6 +336,29 @@ def test_sta_gate_cases(tmp_path, lib, sdc, ok, reason):
     else:
         assert rc != 0 and v["verdict"] == "FAIL"
         assert any(re.search(reason, f) for f in fails), fails
+
+
+def test_sta_crash_leaves_no_verdict(tmp_path):
+    """sta.tcl on a SPEF that does not exist stops in its read step: it exits non-zero and the stale
+    PASS verdict planted in its run folder is gone."""
+    rc, v = _sta_case(tmp_path, "detff_case.lib", "nominal.sdc", spef="no_such.spef.txt")
+    assert rc != 0 and v is None, v
+
+
+def test_sta_failure_reaches_make(run):
+    """`make sta` with a tt Liberty whose detff is timed at one clock edge only: the STA step writes a FAIL
+    verdict and make exits non-zero (the step is no longer run with make's ignore-errors prefix)."""
+    d = _copy_run(run, "stafail")
+    lib = d / "lib"
+    lib.mkdir()
+    shutil.copy(STA_CASES / "detff_rise_only.lib", lib / "detff__tt.lib")
+    mk = pnr_flow.run_make(d, [f"{d}/tt/sta.ok"], [f"PNR_LIB_DIR={lib}"])
+    log = pnr_flow.make_log_tail(d, 30)
+    assert mk[0] != 0 and "timed.sh: sta_tt failed" in log, log
+    v = kv(need(d / "tt" / "sta_verdict.txt", mk))
+    assert v["verdict"] == "FAIL" and not (d / "tt" / "sta.ok").exists(), v
+    fails = v["fail"] if isinstance(v["fail"], list) else [v["fail"]]
+    assert any(re.search(r"flip-flops (launch a timed path|are checked) at the fall edge", f) for f in fails), v
 
 
 # ------------------------------------------------------------------ sign-off gates catch damage

@@ -8,13 +8,17 @@ Magic extraction and netgen LVS. Run with the KLayout Python ($PYTHON_EXE).
 Reuses flow/signoff/ (magic_drc.py, klayout_drc.py, magic_extract.tcl, lvs.py + netgen_setup.tcl);
 their verdicts are read, never the tools' exit codes. Writes <dir>/signoff/*.json and
 <dir>/signoff_verdict.json (one entry per gate, with its seconds) and <dir>/runtimes_signoff.txt.
-Exit 1 if any gate fails.
+The old verdicts and the merged GDS are removed first; a gate that raises (a truncated cell GDS, a
+tool that cannot start) is a failed gate with the error in the verdict, and the gates that need the
+merged GDS then fail as not run. The verdict is written in every case; exit 1 if any gate fails.
 """
 import argparse
 import json
 import os
+import shutil
 import sys
 import time
+import traceback
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -39,23 +43,28 @@ def main() -> int:
     ap.add_argument("--gds", nargs="+", required=True)
     ap.add_argument("--cell-spice", nargs="+", required=True)
     ap.add_argument("--allowed", nargs="+", default=slf_spec.load()["library_cells"])
-    ap.add_argument("--steps", nargs="+", default=["merge", "magic_drc", "klayout_drc", "extract", "lvs"])
     a = ap.parse_args()
     d = Path(a.dir).resolve()
     so = d / "signoff"
-    so.mkdir(parents=True, exist_ok=True)
     gds = d / "block.gds"
+    # nothing of an earlier run may stand for this one
+    for old in (d / "signoff_verdict.json", d / "merge_verdict.txt", gds):
+        old.unlink(missing_ok=True)
+    shutil.rmtree(so, ignore_errors=True)
+    so.mkdir(parents=True)
     verdict = {}
     rt = open(d / "runtimes_signoff.txt", "w")
 
-    def step(name, fn):
-        if name not in a.steps:
-            return
+    def step(name, fn, needs_gds=True):
         t0 = time.time()
-        try:
-            ok, detail = fn()
-        except SystemExit as e:            # a helper refusing its input is a failure of that gate
-            ok, detail = False, {"error": str(e)}
+        if needs_gds and not gds.exists():
+            ok, detail = False, {"error": f"not run: the merge wrote no {gds.name}"}
+        else:
+            try:
+                ok, detail = fn()
+            except (Exception, SystemExit) as e:   # a crash or a refusal is a failure of that gate
+                ok, detail = False, {"error": f"{type(e).__name__}: {e}",
+                                     "traceback": traceback.format_exc().splitlines()[-8:]}
         secs = round(time.time() - t0, 2)
         verdict[name] = {"pass": bool(ok), "seconds": secs, **detail}
         rt.write(f"{name} {secs:.2f}\n")
@@ -63,7 +72,11 @@ def main() -> int:
         print(f"SLF: {name} {'PASS' if ok else 'FAIL'} ({secs} s)", flush=True)
 
     def do_merge():
-        info, fails = merge_gds.merge(d / "block.def", a.top, a.lef, a.gds, gds, a.allowed)
+        try:
+            info, fails = merge_gds.merge(d / "block.def", a.top, a.lef, a.gds, gds, a.allowed)
+        except (Exception, SystemExit) as e:
+            gds.unlink(missing_ok=True)           # never check a half-written merge
+            info, fails = [], [f"merge crashed: {type(e).__name__}: {e}"]
         (d / "merge_verdict.txt").write_text("\n".join(info + [f"verdict={'FAIL' if fails else 'PASS'}"]
                                                        + [f"fail={f}" for f in fails]) + "\n")
         return not fails, {"info": info, "fails": fails}
@@ -107,7 +120,7 @@ def main() -> int:
         v = lvs_mod.lvs(str(so / "block.lvs.spice"), str(sch), a.top, str(so / "lvs.json"), str(so / "lvs"))
         return v["pass"], {"reasons": v.get("reasons", [])[:20], "report": v.get("report")}
 
-    step("merge", do_merge)
+    step("merge", do_merge, needs_gds=False)
     step("magic_drc", do_magic)
     step("klayout_drc", do_klayout)
     step("extract", do_extract)

@@ -9,7 +9,8 @@ A well strip is the nwell or pwell two mirrored rows share (bottom row's outer p
 row's outer well are one-row strips). Along a strip, with P = spec tap_spacing_um
 (spec/slicefabric.yaml explains it): consecutive tap centres at most P apart, the row start and the
 row end at most P/2 from the nearest tap centre.
-Verdict lines key=value; `verdict=PASS|FAIL` and one `fail=` line per problem.
+Verdict lines key=value; `verdict=PASS|FAIL` and one `fail=` line per problem; exit 1 on FAIL (the
+verdict is written first).
 """
 from __future__ import annotations
 
@@ -133,12 +134,13 @@ def main() -> int:
     ap.add_argument("--spec", default=None)
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
+    Path(a.out).unlink(missing_ok=True)
     lines, fails = check(a.def_path, a.tap_lef, slf_spec.load(a.spec))
     verdict = "FAIL" if fails else "PASS"
     text = "\n".join(lines + [f"verdict={verdict}"] + [f"fail={f}" for f in fails]) + "\n"
     Path(a.out).write_text(text)
     sys.stdout.write(text)
-    return 0
+    return 1 if fails else 0
 
 
 if __name__ == "__main__":

@@ -16,12 +16,14 @@
 # as a plain signal net and timed as a propagated clock by flow/pnr/sta.tcl.
 # Outputs: $SLF_OUT/block.odb .def, block.v (logic only, for STA), block_pg.v (with power, for LVS),
 # route_drc.rpt (router's remaining violations), taps.txt, runtimes.txt, pnr_verdict.txt.
+# Exits with an error (after writing pnr_verdict.txt) when the router leaves violations.
 
 source [file join [file dirname [info script]] common.tcl]
 slf_require_env {SLF_OUT SLF_SPEC_TCL SLF_TECH_LEF SLF_SITE_LEF SLF_CELL_LEFS SLF_VERILOG SLF_TOP}
 source $::env(SLF_SPEC_TCL)
 set out $::env(SLF_OUT)
 file mkdir $out
+file delete -force $out/pnr_verdict.txt $out/route_drc.rpt
 slf_runtime_reset $out/runtimes_pnr.txt
 set_thread_count [slf_env SLF_THREADS 2]
 
@@ -167,5 +169,9 @@ puts $fh "core_um=$core_x0 $core_y0 $core_x1 $core_y1"
 puts $fh "tapcell_distance_um=$tap_distance"
 puts $fh "tap_width_um=[slf_um $tap_w]"
 puts $fh "antenna_violating_nets=$::slf_antenna_nets"
+puts $fh "verdict=[expr {$nviol ? "FAIL" : "PASS"}]"
+if {$nviol} { puts $fh "fail=router left $nviol violations (route_drc.rpt)" }
 close $fh
 puts "SLF: route_drc_violations=$nviol"
+# the verdict is written; a failed check leaves with an error (openroad -exit returns 1 only then)
+if {$nviol} { error "SLF: router left $nviol violations, see $out/route_drc.rpt" }

@@ -10,6 +10,7 @@ source $::env(SLF_SPEC_TCL)
 set corner $::slf(corner)
 set out [file join $::env(SLF_OUT) $corner]
 file mkdir $out
+file delete -force $out/block.spef $out/rcx_used.txt
 slf_runtime_reset $out/runtimes_rcx.txt
 set_thread_count [slf_env SLF_THREADS 2]
 

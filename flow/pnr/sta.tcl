@@ -17,6 +17,7 @@ source $::env(SLF_SPEC_TCL)
 set corner $::slf(corner)
 set out [file join $::env(SLF_OUT) $corner]
 file mkdir $out
+file delete -force $out/sta_verdict.txt $out/sta_effective.sdc
 slf_runtime_reset $out/runtimes_sta.txt
 
 # inputs of the run folder; SLF_NETLIST / SLF_SDC / SLF_SPEF override them (tests/cases/pnr/sta)

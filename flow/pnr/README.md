@@ -9,12 +9,20 @@ DRC-clean, LVS-matched and timed block in `build/pnr/`. Every figure comes from
 |---|---|---|---|
 | spec figures | python3 | `flow/spec.py tcl --corner C` | `C.spec.tcl` |
 | SDC | python3 | `gen_sdc.py` | `C.sdc` |
-| floorplan, tracks (li1 too), taps, PDN, place, fill, route | openroad 26Q2, 2 threads | `pnr.tcl` | `block.odb/.def`, `block.v`, `block_pg.v`, `route_drc.rpt`, `antenna.rpt`, `pnr_verdict.txt` |
+| floorplan, tracks (li1 too), taps, PDN, place, fill, route | openroad 26Q2, 2 threads | `pnr.tcl` | `block.odb/.def`, `block.v`, `block_pg.v`, `route_drc.rpt`, `antenna.rpt`, `pnr_verdict.txt`, `pnr.ok` |
 | logic netlist for STA | python3 | `strip_supply.py` | `block_sta.v` |
 | taps, library-only | python3 | `check_taps.py` | `taps_verdict.txt` |
 | GDS merge, Magic drc(full), KLayout sky130A_mr, Magic extraction, netgen LVS | KLayout Python, magic, klayout, netgen | `block_signoff.py` (+ `merge_gds.py`, `v2spice.py`, `flow/signoff/*`) | `block.gds`, `signoff/`, `signoff_verdict.json` |
 | parasitics, one corner per process | openroad (OpenRCX) | `rcx.tcl` | `C/block.spef`, `C/rcx_used.txt`, `rcx_C.log` |
 | timing with parasitics | sta (OpenSTA 3.1) | `sta.tcl` | `C/setup.rpt`, `C/hold.rpt`, `C/limits.rpt`, `C/sta_effective.sdc`, `C/sta_verdict.txt` |
+
+Failures: every step removes what it writes, and what the steps built on it wrote, before it runs;
+a step whose check fails writes its verdict and then exits non-zero (`pnr.tcl` on router
+violations, `check_taps.py`, `block_signoff.py` on any failed or crashed gate, `sta.tcl`), and make
+stops with that code -- no recipe ignores errors. A step that passed leaves a stamp (`pnr.ok`,
+`taps.ok`, `signoff.ok`, `C/rcx.ok`, `C/sta.ok`) that the later steps and `block` / `sta` depend on,
+so a failed step runs again next time. `tests/pnr_flow.py` reads make's exit code; when make failed,
+an output older than that make (its step never ran) is not taken as a verdict.
 
 Runtimes: `runtimes.txt` (each make step), `runtimes_pnr.txt` (each OpenROAD step),
 `runtimes_signoff.txt`, `C/runtimes_rcx.txt`, `C/runtimes_sta.txt`.
