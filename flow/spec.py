@@ -33,6 +33,8 @@ RC_KEYS = ("openrcx_rules", "magic_extract_style")
 SDC_KEYS = ("clock_name", "clock_port", "period_ns", "clock_transition_ns", "input_delay_ns",
             "output_delay_ns", "input_transition_ns", "output_load_pf")
 LIMIT_KEYS = ("max_transition_ns", "max_capacitance_pf", "max_fanout")
+# early/late: cell and net delays (clock and data paths, rise and fall); cell_check_*: timing checks
+DERATE_KEYS = ("early", "late", "cell_check_early", "cell_check_late")
 
 
 class SpecError(ValueError):
@@ -76,9 +78,10 @@ def validate(spec: dict) -> None:
     for k in LIMIT_KEYS:
         if k not in spec["limits"]:
             raise SpecError(f"spec: limits lacks '{k}'")
-    for k in ("early", "late"):
-        if k not in spec["derates"]:
-            raise SpecError(f"spec: derates lacks '{k}'")
+    for k in DERATE_KEYS:
+        v = spec["derates"].get(k)
+        if not isinstance(v, (int, float)) or isinstance(v, bool) or v <= 0:
+            raise SpecError(f"spec: derates lacks a positive '{k}'")
     if not spec["derates"]["early"] <= 1.0 <= spec["derates"]["late"]:
         raise SpecError("spec: derates must satisfy early <= 1 <= late")
     row = spec["row"]
@@ -140,6 +143,19 @@ def tcl_vars(spec: dict, name: str) -> str:
 # ------------------------------------------------------------------------------------------------
 # Comparison of what the tools used against the spec
 
+# Every numeric figure is compared with this tolerance: |got - spec| <= tolerance(got, spec).
+REL_TOL = 1e-4
+ABS_TOL = 1e-6          # floor, in the figure's own unit (ns, pF, or a plain factor/count)
+
+
+def tolerance(a: float, b: float) -> float:
+    return max(ABS_TOL, REL_TOL * max(abs(a), abs(b)))
+
+
+def _close(a: float, b: float) -> bool:
+    return abs(a - b) <= tolerance(a, b)
+
+
 def _num(s: str) -> float:
     return float(s)
 
@@ -149,6 +165,17 @@ VALUED = {  # options that take a value, per command (everything else starting w
     "set_input_delay": {"-clock", "-reference_pin"},
     "set_output_delay": {"-clock", "-reference_pin"},
 }
+
+# OpenSTA 3.1 keeps one derate per (early|late, type, path, edge), 1.0 unless set, for the design and
+# for each object a set_timing_derate names (instances and library cells: cell_delay unless
+# -cell_check; nets: net_delay only); a command sets every variant its flags select (no type flag:
+# cell_delay and net_delay; no -clock/-data: both; no -rise/-fall: both), exactly one of -early/-late
+# is required, later commands overwrite what they select, unset_timing_derate clears every table.
+# (Measured with OpenSTA's write_sdc; tests/test_spec.py checks the cases against it.)
+DERATE_TYPES = ("cell_delay", "cell_check", "net_delay")
+DERATE_PATHS = ("clock", "data")
+DERATE_EDGES = ("rise", "fall")
+DERATE_FLAGS = {f"-{w}" for w in ("early", "late") + DERATE_TYPES + DERATE_PATHS + DERATE_EDGES}
 
 
 def _opts(cmd: str, words: list[str]) -> tuple[dict, list[str]]:
@@ -195,11 +222,51 @@ def _split_sdc(text: str) -> list[list[str]]:
     return cmds
 
 
+def _target(words: list[str]) -> str:
+    """Object words of a command, braces and spacing normalised ('[get_cells {r1}]' -> '[get_cells r1]')."""
+    return re.sub(r"\s+", " ", re.sub(r"[{}]", " ", " ".join(words))).replace("[ ", "[").replace(" ]", "]").strip()
+
+
+def _derate(f: dict, words: list[str], opts: dict, pos: list[str]) -> None:
+    """One set_timing_derate into f["derate"] (object target -> {(el, type, path, edge): value};
+    target '' = the design); a command OpenSTA would reject goes to f["derate_errors"]."""
+    line = "set_timing_derate " + " ".join(words)
+    els = [e for e in ("early", "late") if f"-{e}" in opts]
+    unknown = sorted(set(opts) - DERATE_FLAGS)
+    try:
+        value = _num(pos[0])
+    except (IndexError, ValueError):
+        value = None
+    if unknown or len(els) != 1 or value is None:
+        why = (f"unknown option {', '.join(unknown)}" if unknown else
+               "needs exactly one of -early and -late" if len(els) != 1 else "has no derate value")
+        f["derate_errors"].append(f"derates: `{line}` {why} (OpenSTA rejects it)")
+        return
+    target = _target(pos[1:])
+    kind = re.match(r"^\[(get_\w+)", target).group(1) if target.startswith("[") else "get_cells"
+    if not target:
+        types = [t for t in DERATE_TYPES if f"-{t}" in opts] or ["cell_delay", "net_delay"]
+    elif kind == "get_nets":                 # OpenSTA ignores -cell_delay / -cell_check on nets
+        types = ["net_delay"]
+    elif kind in ("get_cells", "get_lib_cells"):
+        types = [t for t in ("cell_delay", "cell_check") if f"-{t}" in opts] or ["cell_delay"]
+    else:
+        f["derate_errors"].append(f"derates: `{line}` names {kind} objects (OpenSTA rejects them)")
+        return
+    paths = [x for x in DERATE_PATHS if f"-{x}" in opts] or list(DERATE_PATHS)
+    edges = [x for x in DERATE_EDGES if f"-{x}" in opts] or list(DERATE_EDGES)
+    table = f["derate"].setdefault(target, {})
+    for t in types:
+        for x in paths:
+            for e in edges:
+                table[(els[0], t, x, e)] = value
+
+
 def parse_sdc(text: str) -> dict:
     """Figures of an SDC (ours, or the one OpenSTA writes back with write_sdc)."""
     f: dict = {"clocks": {}, "input_delay": [], "output_delay": [], "input_transition": [],
-               "load": [], "derate": {}, "max_transition": [], "max_capacitance": [], "max_fanout": [],
-               "propagated": False}
+               "load": [], "derate": {}, "derate_errors": [], "max_transition": [], "max_capacitance": [],
+               "max_fanout": [], "propagated": False}
     for w in _split_sdc(text):
         cmd = w[0]
         opts, pos = _opts(cmd, w[1:])
@@ -217,10 +284,9 @@ def parse_sdc(text: str) -> dict:
         elif cmd == "set_load":
             f["load"].append({"value": _num(pos[0]), "target": " ".join(pos[1:])})
         elif cmd == "set_timing_derate":
-            el = "early" if "-early" in opts else "late"
-            kinds = [k for k in ("-cell_delay", "-net_delay", "-cell_check") if k in opts] or ["all"]
-            for k in kinds:
-                f["derate"].setdefault(el, {})[k.lstrip("-")] = _num(pos[0])
+            _derate(f, w[1:], opts, pos)
+        elif cmd == "unset_timing_derate":
+            f["derate"] = {}
         elif cmd in ("set_max_transition", "set_max_capacitance", "set_max_fanout"):
             f[cmd[4:]].append({"value": _num(pos[0]), "target": " ".join(pos[1:])})
     return f
@@ -250,58 +316,54 @@ def _minmax(opts: dict) -> str:
     return "both"
 
 
-def _close(a: float, b: float, rel: float = 1e-4, abs_: float = 1e-6) -> bool:
-    return abs(a - b) <= max(abs_, rel * max(abs(a), abs(b)))
+def derate_key(el: str, typ: str) -> str:
+    """The spec key a derate variant is compared with."""
+    return f"derates.{el}" if typ != "cell_check" else f"derates.cell_check_{el}"
 
 
-def compare_sdc(text: str, spec: dict, corner_name: str) -> list[str]:
-    """List every SDC figure differing from the spec (empty list = agreement).
+def sdc_figures(text: str, spec: dict, corner_name: str) -> tuple[list[dict], list[str]]:
+    """Every numeric figure of an SDC paired with its spec value, and what is missing or malformed.
 
-    Works both on the SDC gen_sdc.py writes and on OpenSTA's write_sdc of what it has in force.
-    Each message starts with the spec key it concerns."""
+    Rows: {"key": spec key, "what": where in the SDC, "got", "want"}; the derate rows carry
+    "variant" = (object, early|late, type, path, edge), one per variant in force (the design's
+    all 16, each object's as set). Works on the SDC gen_sdc.py writes and on OpenSTA's write_sdc."""
     s = spec["sdc"]
     f = parse_sdc(text)
+    rows: list[dict] = []
     bad: list[str] = []
+
+    def row(key, what, got, want, **kw):
+        rows.append({"key": key, "what": what, "got": got, "want": want, **kw})
+
     clk = f["clocks"].get(s["clock_name"])
     if clk is None:
         bad.append(f"sdc.clock_name: no clock named {s['clock_name']} (have {sorted(f['clocks'])})")
     else:
-        want = s["period_ns"][corner_name]
-        if not _close(clk["period"], want):
-            bad.append(f"sdc.period_ns.{corner_name}: SDC period {clk['period']} != spec {want}")
+        row(f"sdc.period_ns.{corner_name}", "SDC period", clk["period"], s["period_ns"][corner_name])
         if s["clock_port"] not in clk["target"]:
             bad.append(f"sdc.clock_port: clock target {clk['target']} does not name {s['clock_port']}")
 
-    def chk_delay(kind: str, key: str) -> None:
-        rows = f[kind]
+    for kind, key in (("input_delay", "input_delay_ns"), ("output_delay", "output_delay_ns")):
         for fall in (False, True):
-            got = [r for r in rows if r["fall"] == fall and _objname(r["clock"]) == s["clock_name"]]
+            got = [r for r in f[kind] if r["fall"] == fall and _objname(r["clock"]) == s["clock_name"]]
             edge = "fall" if fall else "rise"
             if not got:
                 bad.append(f"sdc.{key}: no {kind} against the clock's {edge} edge")
             for r in got:
-                if not _close(r["value"], s[key]):
-                    bad.append(f"sdc.{key}: {kind} ({edge}) {r['value']} != spec {s[key]}")
-    chk_delay("input_delay", "input_delay_ns")
-    chk_delay("output_delay", "output_delay_ns")
+                row(f"sdc.{key}", f"{kind} ({edge})", r["value"], s[key])
 
     tr_clk = [r for r in f["input_transition"] if _ports(r["target"]) == [s["clock_port"]]]
     tr_data = [r for r in f["input_transition"] if r not in tr_clk]
-    if not tr_clk:
-        bad.append("sdc.clock_transition_ns: no input transition on the clock port")
-    for r in tr_clk:
-        if not _close(r["value"], s["clock_transition_ns"]):
-            bad.append(f"sdc.clock_transition_ns: {r['value']} != spec {s['clock_transition_ns']}")
-    if not tr_data:
-        bad.append("sdc.input_transition_ns: no input transition on the data inputs")
-    for r in tr_data:
-        if not _close(r["value"], s["input_transition_ns"]):
-            bad.append(f"sdc.input_transition_ns: {r['value']} != spec {s['input_transition_ns']}")
+    for rs, key, where in ((tr_clk, "clock_transition_ns", "the clock port"),
+                           (tr_data, "input_transition_ns", "the data inputs")):
+        if not rs:
+            bad.append(f"sdc.{key}: no input transition on {where}")
+        for r in rs:
+            row(f"sdc.{key}", f"input transition on {where}", r["value"], s[key])
     if not f["load"]:
         bad.append("sdc.output_load_pf: no set_load")
     for r in f["load"]:
-        if not _close(r["value"], s["output_load_pf"]):
-            bad.append(f"sdc.output_load_pf: {r['value']} != spec {s['output_load_pf']}")
+        row("sdc.output_load_pf", "set_load", r["value"], s["output_load_pf"])
 
     lim = spec["limits"]
     for kind, key in (("max_transition", "max_transition_ns"), ("max_capacitance", "max_capacitance_pf"),
@@ -309,23 +371,43 @@ def compare_sdc(text: str, spec: dict, corner_name: str) -> list[str]:
         if not f[kind]:
             bad.append(f"limits.{key}: no set_{kind}")
         for r in f[kind]:
-            if not _close(r["value"], lim[key]):
-                bad.append(f"limits.{key}: set_{kind} {r['value']} != spec {lim[key]}")
+            row(f"limits.{key}", f"set_{kind}", r["value"], lim[key])
 
-    for el in ("early", "late"):
-        got = f["derate"].get(el)
-        if not got:
-            bad.append(f"derates.{el}: no set_timing_derate -{el}")
+    bad += f["derate_errors"]
+    design = f["derate"].get("", {})
+    objects = {t: tab for t, tab in f["derate"].items() if t}
+    for target, tab, variants in [("", design, [(el, t, x, e) for el in ("early", "late") for t in DERATE_TYPES
+                                                for x in DERATE_PATHS for e in DERATE_EDGES])] + \
+                                 [(t, tab, sorted(tab)) for t, tab in sorted(objects.items())]:
+        for v in variants:
+            el, typ = v[0], v[1]
+            key = derate_key(el, typ)
+            got = tab.get(v, 1.0)
+            where = f"-{el} -{typ} -{v[2]} -{v[3]}" + (f" on {target}" if target else "") + \
+                ("" if v in tab else " (not set: 1.0)")
+            row(key, f"derate {where}", got, spec["derates"][key.split(".", 1)[1]], variant=(target,) + v,
+                set=v in tab)
+    return rows, bad
+
+
+def compare_sdc(text: str, spec: dict, corner_name: str) -> list[str]:
+    """List every SDC figure differing from the spec by more than the tolerance, and everything missing
+    (empty list = agreement). Each message starts with the spec key it concerns; derate variants that
+    differ alike are reported in one message."""
+    rows, bad = sdc_figures(text, spec, corner_name)
+    grouped: dict = {}
+    for r in rows:
+        if _close(r["got"], r["want"]):
             continue
-        # either one plain derate, or cell_delay and net_delay both present
-        need = {"all"} if "all" in got else {"cell_delay", "net_delay"}
-        for k in need - set(got):
-            bad.append(f"derates.{el}: no -{el} derate for {k}")
-        for k, v in got.items():
-            if k == "cell_check":
-                continue
-            if not _close(v, spec["derates"][el]):
-                bad.append(f"derates.{el}: {k} derate {v} != spec {spec['derates'][el]}")
+        if "variant" in r:
+            target, el, typ, path, edge = r["variant"]
+            g = (r["key"], target, typ, r["got"], r["want"])
+            grouped.setdefault(g, []).append(f"-{path} -{edge}" + ("" if r["set"] else " not set"))
+        else:
+            bad.append(f"{r['key']}: {r['what']} {r['got']} != spec {r['want']}")
+    for (key, target, typ, got, want), which in grouped.items():
+        on = f" on {target}" if target else ""
+        bad.append(f"{key}: {typ} derate {got}{on} != spec {want} ({', '.join(which)})")
     return bad
 
 

@@ -4,10 +4,12 @@ Compared: the SDC gen_sdc.py wrote (build/pnr/<corner>.sdc), the constraints Ope
 (its write_sdc, build/pnr/<corner>/sta_effective.sdc: clock, I/O delays, transitions, load, derates,
 limits), the rule file OpenRCX says it read for each corner (build/pnr/rcx_<corner>.log), the Magic
 extract styles of flow/signoff/extract.py, and the row/site/rail/tap figures of the routed DEF.
-Committed past-the-limit cases (tests/cases/spec/) must fail the comparison for the expected key.
+Committed past-the-limit cases (tests/cases/spec/) must fail the comparison for the expected key,
+and each case is judged as OpenSTA reads it.
 """
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -133,29 +135,124 @@ def test_routed_rows_site_rails_taps_match_spec(run):
 
 
 # ------------------------------------------------------------------------------- cases
-@pytest.mark.parametrize("case,corner,key", [
-    ("tt_period_short_1pct.sdc", "tt", "sdc.period_ns.tt"),
-    ("tt_period_long_1pct.sdc", "tt", "sdc.period_ns.tt"),
-    ("ss_derate_late_low.sdc", "ss", "derates.late"),
-    ("tt_max_transition_high.sdc", "tt", "limits.max_transition_ns"),
-    ("tt_no_fall_input_delay.sdc", "tt", "sdc.input_delay_ns"),
-    ("tt_effective_period_long_1pct.sdc", "tt", "sdc.period_ns.tt"),
-    ("tt_effective_load_low.sdc", "tt", "sdc.output_load_pf"),
-])
-def test_sdc_cases_fail(case, corner, key):
-    bad = slf_spec.compare_sdc((CASES / "spec" / case).read_text(), SPEC, corner)
+# (case, corner, key it must fail on, where it sits against the comparison's tolerance)
+# "past": well past it (1 %, a missing edge, a derate variant)
+SDC_FAIL = [
+    ("tt_period_short_1pct.sdc", "tt", "sdc.period_ns.tt", "past"),
+    ("tt_period_long_1pct.sdc", "tt", "sdc.period_ns.tt", "past"),
+    ("ss_derate_late_low.sdc", "ss", "derates.late", "past"),
+    ("tt_max_transition_high.sdc", "tt", "limits.max_transition_ns", "past"),
+    ("tt_no_fall_input_delay.sdc", "tt", "sdc.input_delay_ns", "past"),
+    ("tt_effective_period_long_1pct.sdc", "tt", "sdc.period_ns.tt", "past"),
+    ("tt_effective_load_low.sdc", "tt", "sdc.output_load_pf", "past"),
+    # one derate variant differs: clock paths, a timing check, one edge, one instance, an earlier line
+    ("tt_effective_derate_clock_late.sdc", "tt", "derates.late", "past"),
+    ("ss_derate_cell_check_late.sdc", "ss", "derates.cell_check_late", "past"),
+    ("tt_effective_derate_cell_check_early.sdc", "tt", "derates.cell_check_early", "past"),
+    ("tt_derate_early_clock_low.sdc", "tt", "derates.early", "past"),
+    ("tt_derate_late_net_rise_high.sdc", "tt", "derates.late", "past"),
+    ("tt_derate_late_on_instance.sdc", "tt", "derates.late", "past"),
+]
+SDC_PASS = [
+    ("tt_derate_overridden_pass.sdc", "tt", None),        # a later derate replaces an earlier one
+    ("tt_effective_derate_expanded_pass.sdc", "tt", None),
+]
+
+
+def _margins(text, corner):
+    """spec key -> largest |got - spec| / tolerance among its figures."""
+    rows, _ = slf_spec.sdc_figures(text, SPEC, corner)
+    out = {}
+    for r in rows:
+        m = abs(r["got"] - r["want"]) / slf_spec.tolerance(r["got"], r["want"])
+        out[r["key"]] = max(out.get(r["key"], 0.0), m)
+    return out
+
+
+@pytest.mark.parametrize("case,corner,key,where", SDC_FAIL)
+def test_sdc_cases_fail(case, corner, key, where):
+    text = (CASES / "spec" / case).read_text()
+    bad = slf_spec.compare_sdc(text, SPEC, corner)
     assert bad, f"{case} passed the comparison"
-    assert all(b.startswith(key) for b in bad), bad
+    assert all(b.startswith(key + ":") for b in bad), bad
+    if where == "outside":
+        m = _margins(text, corner)
+        assert 1.0 < m[key] <= 1.5, (key, m[key])
+        assert all(v == 0.0 for k, v in m.items() if k != key), m
+
+
+@pytest.mark.parametrize("case,corner,where", SDC_PASS)
+def test_sdc_cases_pass(case, corner, where):
+    text = (CASES / "spec" / case).read_text()
+    assert slf_spec.compare_sdc(text, SPEC, corner) == []
+    if where == "inside":
+        m = _margins(text, corner)
+        assert set(m) == set(FIGURE_KEYS) - {"sdc.period_ns"} | {f"sdc.period_ns.{corner}"}, sorted(m)
+        assert all(0.5 <= v < 1.0 for v in m.values()), m
+
+
+def _opensta_view(tmp_path, case):
+    """The case read by OpenSTA (twoff, the STA gate cases' two-flop design) and written back."""
+    out = tmp_path / f"{case}.written.sdc"
+    tcl = tmp_path / "rw.tcl"
+    sta = CASES / "pnr" / "sta"
+    tcl.write_text(f"read_liberty {sta / 'detff_case.lib'}\nread_verilog {sta / 'twoff.v'}\nlink_design twoff\n"
+                   f"read_sdc {CASES / 'spec' / case}\nwrite_sdc -no_timestamp -digits 8 {out}\n")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
+    assert r.returncode == 0 and out.exists(), r.stdout + r.stderr
+    return out.read_text()
+
+
+def _judgement(text, corner):
+    rows, bad = slf_spec.sdc_figures(text, SPEC, corner)
+    keys = {b.split(":")[0] for b in slf_spec.compare_sdc(text, SPEC, corner)}
+    variants = {r["variant"] for r in rows if "variant" in r and not slf_spec._close(r["got"], r["want"])}
+    return keys, variants
+
+
+@pytest.mark.parametrize("case,corner", [c[:2] for c in SDC_FAIL + SDC_PASS])
+def test_sdc_cases_judged_as_opensta_reads_them(tmp_path, case, corner):
+    """The comparison judges each case as it judges what OpenSTA has in force after reading it (its
+    write_sdc): same failing keys, same failing derate variants. This checks flow/spec.py's model of
+    set_timing_derate (which variants a command sets, what a later one replaces) against the tool."""
+    text = (CASES / "spec" / case).read_text()
+    assert _judgement(text, corner) == _judgement(_opensta_view(tmp_path, case), corner)
+
+
+def test_derate_commands_opensta_rejects():
+    good = gen_sdc.sdc_text(SPEC, "tt")
+    for line, why in [("set_timing_derate 1.05", "needs exactly one of -early and -late"),
+                      ("set_timing_derate -early -late 1.0", "needs exactly one of -early and -late"),
+                      ("set_timing_derate -late -cell-delay 1.05", "unknown option -cell-delay"),
+                      ("set_timing_derate -late 1.05 [get_pins r1/D]", "names get_pins objects")]:
+        bad = slf_spec.compare_sdc(good + line + "\n", SPEC, "tt")
+        assert len(bad) == 1 and bad[0].startswith("derates:") and why in bad[0], bad
 
 
 @pytest.mark.parametrize("case,corner,key", [
     ("ss_rcx_wrong_rule.log.txt", "ss", "rc_corners.max.openrcx_rules"),
     ("tt_rcx_wrong_rule.log.txt", "tt", "rc_corners.nom.openrcx_rules"),
 ])
-def test_rc_pair_cases_fail(case, corner, key):
+def test_rc_pair_cases(case, corner, key):
     used = slf_spec.rcx_rules_from_log((CASES / "spec" / case).read_text())
+    assert len(used) == 1
     bad = slf_spec.compare_rc({corner: used[0]}, SPEC)
-    assert len(bad) == 1 and bad[0].startswith(key), bad
+    if key is None:
+        assert bad == [] and used[0] != slf_spec.corner(SPEC, corner)["openrcx_rules"]
+    else:
+        assert len(bad) == 1 and bad[0].startswith(key), bad
+
+
+@pytest.mark.parametrize("corner", list(SPEC["corners"]))
+def test_rc_pairs_every_corner(corner):
+    """Every corner, CI or not, accepts its own rule file and refuses every other RC corner's."""
+    rc = SPEC["corners"][corner]["rc"]
+    assert slf_spec.compare_rc({corner: slf_spec.corner(SPEC, corner)["openrcx_rules"]}, SPEC) == []
+    kit = slf_spec.pdk_root() / SPEC["pdk"]
+    for other, r in SPEC["rc_corners"].items():
+        if other != rc:
+            bad = slf_spec.compare_rc({corner: str(kit / r["openrcx_rules"])}, SPEC)
+            assert len(bad) == 1 and bad[0].startswith(f"rc_corners.{rc}.openrcx_rules"), bad
 
 
 NUMERIC = [  # (regex of the figure in gen_sdc's text, spec key the comparison must name)
@@ -168,22 +265,39 @@ NUMERIC = [  # (regex of the figure in gen_sdc's text, spec key the comparison m
     (r"(set_max_transition )(\S+)", "limits.max_transition_ns"),
     (r"(set_max_capacitance )(\S+)", "limits.max_capacitance_pf"),
     (r"(set_max_fanout )(\S+)", "limits.max_fanout"),
-    (r"(-early )(\S+)", "derates.early"),
-    (r"(-late )(\S+)", "derates.late"),
+    (r"(?m)(^set_timing_derate -early )(\S+)$", "derates.early"),
+    (r"(?m)(^set_timing_derate -late )(\S+)$", "derates.late"),
+    (r"(?m)(^set_timing_derate -early -cell_check )(\S+)$", "derates.cell_check_early"),
+    (r"(?m)(^set_timing_derate -late -cell_check )(\S+)$", "derates.cell_check_late"),
 ]
+# every numeric figure of the spec's sdc, limits and derates sections
+FIGURE_KEYS = [f"sdc.{k}" for k, v in SPEC["sdc"].items() if not isinstance(v, str)] + \
+    [f"limits.{k}" for k in SPEC["limits"]] + [f"derates.{k}" for k in SPEC["derates"]]
+
+
+def test_every_spec_figure_is_compared():
+    """Each numeric figure of the spec is one the perturbation tests below move, and the SDC carries
+    each: the comparison has a row for it."""
+    assert sorted(k for _, k in NUMERIC) == sorted(FIGURE_KEYS)
+    assert set(slf_spec.DERATE_KEYS) == set(SPEC["derates"])
+    for corner in CI:
+        keys = set(_margins(gen_sdc.sdc_text(SPEC, corner), corner))
+        assert keys == set(FIGURE_KEYS) - {"sdc.period_ns"} | {f"sdc.period_ns.{corner}"}, sorted(keys)
+
+
+def _perturbed(corner, pattern, new):
+    good = gen_sdc.sdc_text(SPEC, corner)
+    assert slf_spec.compare_sdc(good, SPEC, corner) == []
+    m = re.search(pattern, good)
+    assert m, pattern
+    return good[:m.start(2)] + new(float(m.group(2))) + good[m.end(2):]
 
 
 @pytest.mark.parametrize("corner", CI)
 @pytest.mark.parametrize("pattern,key", NUMERIC)
 @pytest.mark.parametrize("factor", [0.99, 1.01])
 def test_each_figure_one_percent_off_fails(corner, pattern, key, factor):
-    good = gen_sdc.sdc_text(SPEC, corner)
-    assert slf_spec.compare_sdc(good, SPEC, corner) == []
-    m = re.search(pattern, good)
-    assert m, pattern
-    val = float(m.group(2)) * factor
-    bad_text = good[:m.start(2)] + repr(val) + good[m.end(2):]
-    bad = slf_spec.compare_sdc(bad_text, SPEC, corner)
+    bad = slf_spec.compare_sdc(_perturbed(corner, pattern, lambda v: repr(v * factor)), SPEC, corner)
     assert bad and all(b.startswith(key) for b in bad), (key, bad)
 
 

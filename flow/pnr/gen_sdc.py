@@ -40,6 +40,8 @@ def sdc_text(spec: dict, corner: str) -> str:
         f"set_max_fanout {lim['max_fanout']} [current_design]",
         f"set_timing_derate -early {der['early']}",
         f"set_timing_derate -late {der['late']}",
+        f"set_timing_derate -early -cell_check {der['cell_check_early']}",
+        f"set_timing_derate -late -cell_check {der['cell_check_late']}",
     ]
     return "\n".join(lines) + "\n"
 
