@@ -5,7 +5,7 @@ Compared: the SDC gen_sdc.py wrote (build/pnr/<corner>.sdc), the constraints Ope
 limits), the rule file OpenRCX says it read for each corner (build/pnr/rcx_<corner>.log), the Magic
 extract styles of flow/signoff/extract.py, and the row/site/rail/tap figures of the routed DEF.
 Committed past-the-limit cases (tests/cases/spec/) must fail the comparison for the expected key,
-and each case is judged as OpenSTA reads it.
+those just inside its tolerance must pass, and each case is judged as OpenSTA reads it.
 """
 import math
 import re
@@ -136,7 +136,8 @@ def test_routed_rows_site_rails_taps_match_spec(run):
 
 # ------------------------------------------------------------------------------- cases
 # (case, corner, key it must fail on, where it sits against the comparison's tolerance)
-# "past": well past it (1 %, a missing edge, a derate variant)
+# "outside": just outside the tolerance (1 < |got - spec| / tolerance <= 1.5) for its key, every other
+# figure exactly at the spec; "past": further out (1 %, a missing edge, a derate variant)
 SDC_FAIL = [
     ("tt_period_short_1pct.sdc", "tt", "sdc.period_ns.tt", "past"),
     ("tt_period_long_1pct.sdc", "tt", "sdc.period_ns.tt", "past"),
@@ -152,8 +153,20 @@ SDC_FAIL = [
     ("tt_derate_early_clock_low.sdc", "tt", "derates.early", "past"),
     ("tt_derate_late_net_rise_high.sdc", "tt", "derates.late", "past"),
     ("tt_derate_late_on_instance.sdc", "tt", "derates.late", "past"),
+    # at the tolerance
+    ("tt_period_long_tol.sdc", "tt", "sdc.period_ns.tt", "outside"),
+    ("tt_period_short_tol.sdc", "tt", "sdc.period_ns.tt", "outside"),
+    ("tt_effective_derate_clock_late_tol.sdc", "tt", "derates.late", "outside"),
+    ("ss_derate_cell_check_late_tol.sdc", "ss", "derates.cell_check_late", "outside"),
+    ("tt_max_transition_low_tol.sdc", "tt", "limits.max_transition_ns", "outside"),
+    ("tt_max_capacitance_high_tol.sdc", "tt", "limits.max_capacitance_pf", "outside"),
+    ("tt_effective_load_high_tol.sdc", "tt", "sdc.output_load_pf", "outside"),
+    ("tt_input_transition_low_tol.sdc", "tt", "sdc.input_transition_ns", "outside"),
 ]
+# "inside": every figure within the tolerance, at least one of each key at >= 0.5 of it
 SDC_PASS = [
+    ("tt_all_inside_tol_high.sdc", "tt", "inside"),
+    ("tt_effective_all_inside_tol_low.sdc", "tt", "inside"),
     ("tt_derate_overridden_pass.sdc", "tt", None),        # a later derate replaces an earlier one
     ("tt_effective_derate_expanded_pass.sdc", "tt", None),
 ]
@@ -232,6 +245,8 @@ def test_derate_commands_opensta_rejects():
 @pytest.mark.parametrize("case,corner,key", [
     ("ss_rcx_wrong_rule.log.txt", "ss", "rc_corners.max.openrcx_rules"),
     ("tt_rcx_wrong_rule.log.txt", "tt", "rc_corners.nom.openrcx_rules"),
+    ("tt_rcx_rule_neighbour.log.txt", "tt", "rc_corners.nom.openrcx_rules"),   # the .magic rules beside it
+    ("tt_rcx_rule_same_file.log.txt", "tt", None),                             # the right file, spelt otherwise
 ])
 def test_rc_pair_cases(case, corner, key):
     used = slf_spec.rcx_rules_from_log((CASES / "spec" / case).read_text())
@@ -299,6 +314,21 @@ def _perturbed(corner, pattern, new):
 def test_each_figure_one_percent_off_fails(corner, pattern, key, factor):
     bad = slf_spec.compare_sdc(_perturbed(corner, pattern, lambda v: repr(v * factor)), SPEC, corner)
     assert bad and all(b.startswith(key) for b in bad), (key, bad)
+
+
+@pytest.mark.parametrize("corner", CI)
+@pytest.mark.parametrize("pattern,key", NUMERIC)
+@pytest.mark.parametrize("sign", [-1, 1])
+@pytest.mark.parametrize("k", [0.9, 1.1])
+def test_each_figure_at_the_tolerance(corner, pattern, key, sign, k):
+    """Each figure moved by 0.9 (passes) or 1.1 (fails, for its key) times the comparison's tolerance,
+    down and up."""
+    text = _perturbed(corner, pattern, lambda v: repr(v + sign * k * slf_spec.tolerance(v, v)))
+    bad = slf_spec.compare_sdc(text, SPEC, corner)
+    if k < 1:
+        assert bad == [], (key, bad)
+    else:
+        assert bad and all(b.startswith(key) for b in bad), (key, bad)
 
 
 def test_capacitance_limit_is_the_assumed_port_driver():

@@ -37,7 +37,8 @@ proc slf_fail {msg} { lappend ::fail $msg; puts "SLF: FAIL $msg" }
 
 slf_step sta_report {
   report_parasitic_annotation -report_unannotated > $out/annotation.rpt
-  write_sdc -no_timestamp $out/sta_effective.sdc
+  # digits enough for the spec comparison's tolerance (flow/spec.py: 1e-4 relative, 1e-6 floor)
+  write_sdc -no_timestamp -digits 8 $out/sta_effective.sdc
   check_setup -verbose > $out/check_setup.rpt
   report_checks -path_delay max -group_path_count 50 -format full_clock_expanded \
     -fields {slew cap input_pin fanout} -digits 4 > $out/setup.rpt
