@@ -290,10 +290,27 @@ FIGURE_KEYS = [f"sdc.{k}" for k, v in SPEC["sdc"].items() if not isinstance(v, s
     [f"limits.{k}" for k in SPEC["limits"]] + [f"derates.{k}" for k in SPEC["derates"]]
 
 
+NAMES = [  # (what gen_sdc writes, a wrong one, spec key the comparison must name)
+    ("-name clk ", "-name clk_b ", "sdc.clock_name"),
+    ("-period 10.0 [get_ports clk]", "-period 10.0 [get_ports d]", "sdc.clock_port"),
+]
+
+
+@pytest.mark.parametrize("good,wrong,key", NAMES)
+def test_clock_name_and_port_compared(good, wrong, key):
+    text = gen_sdc.sdc_text(SPEC, "tt")
+    assert good in text
+    bad = slf_spec.compare_sdc(text.replace(good, wrong, 1), SPEC, "tt")
+    assert bad and all(b.startswith(key + ":") for b in bad), bad
+
+
 def test_every_spec_figure_is_compared():
-    """Each numeric figure of the spec is one the perturbation tests below move, and the SDC carries
-    each: the comparison has a row for it."""
+    """Each figure of the spec's sdc, limits and derates sections is one the tests below change (the
+    numbers by perturbation, the clock's name and port by NAMES), and the SDC carries each number:
+    the comparison has a row for it."""
     assert sorted(k for _, k in NUMERIC) == sorted(FIGURE_KEYS)
+    assert {f"sdc.{k}" for k in SPEC["sdc"]} == {k for k in FIGURE_KEYS if k.startswith("sdc.")} | \
+        {k for _, _, k in NAMES}
     assert set(slf_spec.DERATE_KEYS) == set(SPEC["derates"])
     for corner in CI:
         keys = set(_margins(gen_sdc.sdc_text(SPEC, corner), corner))
