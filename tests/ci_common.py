@@ -11,6 +11,12 @@ ROOT = Path(__file__).resolve().parents[1]
 PDK = "sky130A"
 
 
+def replace_once(text: str, old: str, new: str) -> str:
+    """A damaged copy of `text`: `old`, which must occur exactly once, replaced by `new`."""
+    assert text.count(old) == 1, f"the case is written for {old!r}"
+    return text.replace(old, new)
+
+
 def kit_lef() -> Path:
     """The kit's sky130_fd_sc_hd LEF under $PDK_ROOT (default /opt/pdk); asserts it is there."""
     p = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PDK / "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"

@@ -12,7 +12,7 @@ import re
 
 import pytest
 
-from ci_common import ROOT, kit_lef, lef_size
+from ci_common import ROOT, kit_lef, lef_size, replace_once
 
 README = ROOT / "cells" / "detff" / "README.md"
 KIT_CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -91,7 +91,5 @@ def test_kit_sizes_in_every_document():
     ("25 sites, 27.37 um2", "25 sites, 27.47 um2", "an area of 27.47 um2"),
 ])
 def test_damaged_readme_fails(old, new, reason):
-    text = README.read_text()
-    assert text.count(old) == 1, f"the case is written for {old!r}"
-    errors = readme_errors(text.replace(old, new), kit_lef().read_text())
+    errors = readme_errors(replace_once(README.read_text(), old, new), kit_lef().read_text())
     assert errors and any(reason in e for e in errors), errors

@@ -20,7 +20,7 @@ import subprocess
 import pytest
 import yaml
 
-from ci_common import ROOT, lef_macro, lef_size
+from ci_common import ROOT, lef_macro, lef_size, replace_once
 
 TRACKS, TRACK_PITCH, SITE_W, RAIL_W = 7, 0.34, 0.46, 0.48       # the brief's row.template
 ROW_H = round(TRACKS * TRACK_PITCH, 6)
@@ -85,9 +85,7 @@ def test_cell_lef_follows_row_template(cell):
     ("SIZE 11.500 BY 2.380", "SIZE 11.400 BY 2.380", "not a whole number"),
 ])
 def test_damaged_lef_fails(old, new, reason):
-    text = (ROOT / "cells" / "detff" / "detff.lef").read_text()
-    assert text.count(old) == 1, f"the case is written for {old!r}"
-    errors = cell_lef_errors(text.replace(old, new), "detff")
+    errors = cell_lef_errors(replace_once((ROOT / "cells" / "detff" / "detff.lef").read_text(), old, new), "detff")
     assert errors and any(reason in e for e in errors), errors
 
 

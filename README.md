@@ -53,6 +53,18 @@ in `src/tech/tech.h`.
 
 Figures not yet met are listed in `UNMET.md`.
 
+## Stand-ins
+
+Every package the brief or this README names is served on this machine kind, so nothing stands in:
+the EDA tools (Magic, KLayout and its Python module, netgen, ngspice, Icarus Verilog, Yosys, OpenROAD,
+OpenSTA) and the sky130A kit come with it, the Boost headers from the distribution (`libboost-dev`),
+the Python packages of `requirements.txt` from PyPI. Where a named package is not served, a row below
+names the one that stands in; `tests/test_ci_conventions.py` checks that every named package is found
+here or has its row, and that every row names a package that is missing.
+
+| named package | stands in | why |
+|---|---|---|
+
 ## Models
 
 Every bench uses `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (corners tt, ss).
