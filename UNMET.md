@@ -3,7 +3,50 @@
 One row per gate or figure that is not yet built or not yet met. `.ci/run` prints this file; no
 release is cut while it holds a row. Nothing else in the project is skipped or marked expected-to-fail.
 
-| gate / figure | state | why / next step |
+The first table holds every ID of the brief (`docs/brief.md`, a verbatim copy of `../shared/brief.md`)
+that is not yet built and proven by a test. Every other ID is a key of `tests/proofs.yaml`, which
+names the tests that prove it. `tests/test_ci_brief.py` keeps the two in step: each ID of the brief
+is in exactly one of them, and every test named there exists.
+
+| ID | state | why / next step |
 |---|---|---|
-| Clock buffering of the test block | not met | The 16-flop block has no clock tree: its `clk` port drives every detff (0.15 pF with wiring at tt). The library has no buffer cell yet (the issue that adds inverter/buffer cells), so the block relies on the integrator's driver, assumed to be a `clkbuf_2`-class cell (spec `limits.max_capacitance_pf`). Next: a clock buffer cell and CTS in `flow/pnr`. |
-| detff Liberty leakage of the clock-low, Q = 1 states | not met | The Liberty (and the independent bench, same method) measure leakage by a transient just after a state is entered: `!CLK&!D&Q` 2.11 nW, `!CLK&D&Q` 2.39 nW at tt. The DC operating point of those states (`sim/hold.py`) draws 46.9 nA (84 nW) and 5.7 nA (10 nW): left alone, node A settles below VDD through NM1 and INV1's pfet conducts. Next: characterise leakage from the DC operating point in `char/characterize.py` and `char/verify.py`, then regenerate both corners. |
+| cmd.cell | partly built | `slf cell NAME --out DIR` writes GDS, .mag and LEF for detff, tap and fill only (`tests/test_geom.py`); the other leaf cells (cfglatch, mux4, pass, detff18, inv, buf, clkbuf, tie, decap) have no generator yet. Next: one generator per cell, in the order of the brief. |
+| cmd.tile | not built | No `slf tile`, no tiler, no connectivity list; it needs cfglatch, mux4 and pass first. Next: the tiler that writes GDS, .mag, LEF, the schematic and Verilog of one LUT4 tile from its own connectivity list. |
+| cmd.fabric | not built | No `slf fabric`; it follows `slf tile`. |
+| cmd.bits | not built | No `slf bits`, no configuration-chain format, no `tests/cases/xor2.cfg`; it follows cfglatch and the tile. |
+| cmd.char | partly built | `make char CORNERS="tt ss"` characterises detff only (`char/characterize.py --cell detff`); tap and fill have no Liberty, and no other cell exists. Next: a Liberty for every cell (area, leakage and pg_pins for the physical-only ones). |
+| cmd.corners | not built | No `make corners-all`. The spec defines ff (-40 C, 1.95 V, RC min) besides tt and ss, but nothing characterises or checks it (the README's ff figures are informative runs, not committed); the spec names no further temperatures per corner. |
+| cell.cfglatch | not built | No configuration latch (write word line, bit line, readback, hvt pfets in the latch). One of the first five cells. |
+| cell.mux4 | not built | No transmission-gate MUX4. One of the first five cells. |
+| cell.pass | not built | No switch-box pass cell, no stated output swing. One of the first five cells. |
+| cell.detff18 | not built | No 18-transistor transmission-gate DET flip-flop (the one reference 002 compares with). One of the first five cells. |
+| cell.inv | not built | No inverter cell. |
+| cell.buf | not built | No buffer cell. |
+| cell.clkbuf | not built | No clock buffer or clock inverter, so no CTS: the 16-flop test block has no clock tree and its `clk` port drives every detff (0.15 pF with wiring at tt). The block relies on the integrator's driver, assumed to be a `clkbuf_2`-class cell (spec `limits.max_capacitance_pf`). Next: a clock buffer cell and CTS in `flow/pnr`. |
+| cell.tie | not built | No tie-high / tie-low cell. |
+| cell.tap | built, not through every gate | Layout, DRC in both decks (between taps, in mirrored arrays), LVS, views, the XOR guard, the latch-up row and the test block pass (`tests/test_signoff_*.py`, `tests/test_pnr_block.py`). Missing: the stated DC or transient test gate.sim asks of a cell with no logic, and a Liberty (gate.lib, cmd.char). |
+| cell.fill | partly built | No decap cell ("decap where they fit"). The 1-site fill cell passes the same gates as the tap and lacks the same two (stated DC or transient test, Liberty). |
+| gate.sim | met for detff only | detff: ngspice on the extracted R+C netlists matches the Verilog model in Icarus at tt and ss (`tests/test_sim_detff.py::test_func_passes`). tap and fill, cells with no logic, have no stated DC or transient test. No reduced-swing cell exists yet. |
+| fault.mux4pins | not built | Needs cell.mux4. |
+| fault.blcontact | not built | Needs cell.cfglatch. |
+| bench.paper | not built | `sim/func.py` checks function only: there is no one-session bench with buffered CLK and D, the paper's data patterns over 16 cycles, the D-Q delay sweep, the power-delay product and the 1.8 V to 1.0 V supply sweep. It also needs detff18. |
+| bench.compare | not built | Needs detff18 and mux4, and the kit's extracted `sky130_fd_sc_hd__dfxtp_1` and `mux4_1` on the same bench (area, delay, energy). |
+| fabric.xor2 | not built | Needs the 2x2 fabric (cmd.fabric) and its configuration (cmd.bits). |
+| fabric.counter | not built | Needs the 2x2 fabric and its configuration. |
+| fabric.lvs | not built | Needs the fabric and the tiler's own schematic. |
+| next.fab4x4 | not built | Next release. |
+| next.lut5 | not built | Next release. |
+| next.ddff | not built | Next release: the dual dynamic flip-flop of reference 003 with its keeper and charge-sharing margin tests. |
+
+## Figures reported but not gated
+
+A figure here is measured and written down, but no test holds it to a limit. The key is this file's
+own name for the figure.
+
+| key | state | why / next step |
+|---|---|---|
+| block.antenna | reported, not gated | `flow/pnr/pnr.tcl` runs `check_antennas` on the routed test block and writes `antenna.rpt` and `antenna_violating_nets` in `pnr_verdict.txt`; no test reads them. The count means little while our cell LEFs carry no ANTENNAGATEAREA / ANTENNADIFFAREA, and the library has no diode cell to repair with. Next: antenna areas in the LEF writer, then a gate on the count. |
+| detff.clockhigh.survival | reported, not gated | With CLK stopped high the cell is dynamic. `sim/hold.py` reports how long Q survives: a held 0 lasts 209 us at tt and 17.3 us at ss (post-layout), a held 1 outlasts the 2 ms window. `tests/test_sim_detff.py::test_hold_passes` checks only that the figures are there. |
+| detff.clockhigh.dc | reported, not gated | With CLK stopped high the dynamic node E loses its charge, and the DC solution draws about 11.6 uA at tt (20.9 uW). The Liberty's clock-high leakage states are dynamic by definition (mean power 20-30 ns after entry), so they do not describe a clock stopped high. |
+| limits.li5_enclosure | known limit of gate.limits | There is no past-the-limit case for li1 enclosure of licon (li.5). Every licon in detff already sits at 0.08, where a cut would remove a pin label or another contact, and li.5 is one-directional. The met1 enclosure of mcon case covers the enclosure kind. |
+| limits.drc_width_spur | known limit of gate.limits | The DRC width cases add a spur at or under the rule instead of narrowing an existing shape, because every li1 and met1 signal shape of detff is already at minimum width. |
