@@ -51,7 +51,9 @@ edge and implant bands shared by every cell so that cells abut in mirrored rows.
 `slf spec tap` sites (derived from LU.2/LU.3). Every rule the generators use carries its kit rule id
 in `src/tech/tech.h`.
 
-Figures not yet met are listed in `UNMET.md`.
+Every row of the brief (`docs/brief.md`, by ID) that is not yet built and proven by a test is listed
+in `UNMET.md`, with the figures reported but not gated; `tests/proofs.yaml` names the tests that
+prove every other row.
 
 ## Stand-ins
 

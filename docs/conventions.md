@@ -13,6 +13,8 @@
 | `mk/<area>.mk` | each area | Makefile fragment included by the top Makefile |
 | `tests/test_<area>_*.py` | each area | pytest gates |
 | `tests/cases/` | each area | inputs the project writes itself (damaged copies, past-the-limit cases) |
+| `docs/brief.md` | lead | verbatim copy of the brief (`../shared/brief.md`); every row has an ID |
+| `UNMET.md`, `tests/proofs.yaml` | every area | brief IDs not yet built and proven (with figures reported but not gated) / the tests that prove every other ID; `tests/test_ci_brief.py` keeps them in step |
 | `build/` | nobody | every generated file; git-ignored; one run folder per job: `build/<area>/<run>/` |
 
 ## Interfaces
@@ -37,3 +39,5 @@
 - Runs are repeatable: one run folder per job, one thread per ngspice run (`OMP_NUM_THREADS=1`, `set num_threads=1`),
   fixed seeds, limits by count (steps, iterations), never by seconds.
 - No `pytest.skip`/`xfail`; a figure not met goes in `UNMET.md` at the root.
+- A brief row that becomes built and proven leaves `UNMET.md` for `tests/proofs.yaml`, with the tests
+  (`tests/test_<area>_<name>.py::test_<name>`, no parametrisation) that prove it.
