@@ -15,19 +15,25 @@ Method (stated again in the Liberty header):
   * delay / transition / CLK->Q internal energy: one transient per (CLK slew, load) with four capturing
     edges (rising edge Q rise / Q fall, falling edge Q rise / Q fall), crossing times by `meas when`.
   * internal energy = VDD * charge drawn from VPWR+VPB over the event window, minus the static current
-    times the window, minus C_load*VDD^2 for a Q rise (the load's charge).  CLK->Q: the window is
+    times the window, minus C_load*VDD^2 for a Q rise (the load's charge).  Every input-pin event is
+    entered from a settled state (a CLK event with D = Q = 1 has node A at VDD).  CLK->Q: the window is
     energy_window() long and the static current is the mean over the 0.2 ns before it (after a
     falling-edge capture of a 1 into a heavy load a slow tail current flows: the window is part of
     the definition); input pins: the same with pin_window().
   * pin capacitance: charge integration of the pin source's current over a ramp of CAP_SLEW and its settling,
     C = |Q| / VDD (the full-swing charge between settled states); the worst (largest) over the other
     pin's states.
-  * setup/hold: bisection, BISECT_ITERS fixed iterations, on the D 50 % time relative to the CLK 50 % time;
+  * setup/hold: bisection to RESOLUTION_NS (bracket from the stimulus's bounds, or galloping out from the
+    neighbouring entry's limit), on the D 50 % time relative to the CLK 50 % time
+    (setup: D before the edge; hold: D after the edge).  Tables are named after D's transition at the
+    check (captured_of): hold rise_constraint = D rises after the edge while the captured 0 survives;
     failure = Q does not cross 50 % toward the new value after the edge, or its clk->Q delay exceeds
     (1 + PUSHOUT) x the reference delay (D far from the edge), or Q crosses 50 % a second time in the
     window, or Q ends farther than 10 % VDD from the new rail.  The reported value is the passing end.
-  * leakage: transient into each of the 8 (CLK, D, Q) states, settle LEAK_SETTLE_NS, mean power over
-    LEAK_AVG_NS from VPWR, VPB and the input sources (sum of V*I); tight tolerances (LEAK_OPTIONS).
+  * leakage: the 8 (CLK, D, Q) states entered in the LEAK_PLAN order (the stated history).  Static states
+    (CLK low, keeper loop closed): power at the DC operating point (.op, every cell node .nodeset to its
+    value LEAK_SETTLE_NS after entry).  Dynamic states (CLK high, node E held by charge): mean power over
+    LEAK_AVG_NS from LEAK_SETTLE_NS after entry.  Power = sum of V*I of VPWR, VPB and the input sources.
 
 Python 3.11 standard library + ngspice (pipe mode, one process per task, one run folder per task,
 OMP_NUM_THREADS=1 and `set num_threads=1`).  Deterministic: fixed task contents, fixed iteration counts,
@@ -60,7 +66,9 @@ CSLEWS = [0.01, 0.2, 1.5]                      # ns: constraint tables, D slew (
 CONSTRAINT_LOAD = 0.003                        # pF on Q during setup/hold searches
 DATA_SLEW = 0.05                               # ns: D slew in the CLK->Q delay runs
 CAP_SLEW = 0.1                                 # ns: ramp used for pin capacitance
-BISECT_ITERS = 13
+BISECT_ITERS = 16                               # at most; a search stops at RESOLUTION_NS
+RESOLUTION_NS = 0.00025                         # setup/hold limits to 0.25 ps
+GALLOP0_NS = 0.016                              # first bracket half-width around a neighbour's limit
 PUSHOUT = 0.10
 LEAK_SETTLE_NS = 20.0
 LEAK_AVG_NS = 10.0
@@ -340,9 +348,11 @@ def task_pins(ctx: dict) -> dict:
             wp = pin_window(full)
             gap = wp + 1.0                     # the static current before each event is measured settled
             seq = Sequence(vdd, clk0=0, d0=0)
+            # (the 1 captured by the falling edge after c_rise_d0 leaves node A at VDD - Vt through NM1, and
+            # INV1 draws a decaying current: a rising and a falling edge restore A before c_rise_d1)
             plan = [("vclk", None), ("vd", "d_rise_c1"), ("vd", "d_fall_c1"), ("vclk", "c_fall_d0"),
                     ("vd", "d_rise_c0"), ("vd", "d_fall_c0"), ("vclk", "c_rise_d0"), ("vd", None),
-                    ("vclk", None), ("vclk", "c_rise_d1"), ("vclk", "c_fall_d1")]
+                    ("vclk", None), ("vclk", None), ("vclk", None), ("vclk", "c_rise_d1"), ("vclk", "c_fall_d1")]
             meas, evs = [], {}
             for src, tag in plan:
                 ev = seq.event(src, full, gap, tag)
@@ -363,13 +373,54 @@ LEAK_PLAN = [  # (source to toggle, state after: CLK D Q) -- every one of the 8 
     ("vclk", (1, 0, 0)), ("vd", (1, 1, 0)), ("vclk", (0, 1, 1)), ("vd", (0, 0, 1)),
     ("vd", None), ("vclk", (1, 1, 1)), ("vd", (1, 0, 1)), ("vclk", (0, 0, 0)), ("vd", (0, 1, 0))]
 
+# The cell is static while CLK is low (NM1 closes the loop A-INV1-TG2-INV3-Q-NM1): such a state is a DC
+# solution, and its leakage is the power at that DC operating point.  While CLK is high node E is held by
+# its charge alone (TG3 off): the state is dynamic, its DC solution is another state (measured: Q flips or
+# INV2 conducts ~12 uA at tt), so its leakage is the mean power while the charge holds it (the window).
+STATIC_CLK = 0
+
 
 def when_of(state) -> str:
     c, d, q = state
     return "&".join([("" if c else "!") + "CLK", ("" if d else "!") + "D", ("" if q else "!") + "Q"])
 
 
+def cell_nodes(sp: Ngspice, inst: str = "xdut") -> list[str]:
+    """Internal node names of the instance in the current plot (device-internal model nodes left out)."""
+    names = []
+    for line in sp.cmd(["display"]):
+        m = re.match(r"^\s*(%s\.[^\s:]+)\s*:\s*voltage" % inst, line.lower())
+        if m:
+            names.append(m.group(1))
+    if not names:
+        raise SpiceError(f"no internal nodes of {inst} listed in {sp.rundir}")
+    return names
+
+
+def leak_op_deck(corner: dict, cellfile: str, ports: list[str], cell: str, states: list[dict]) -> str:
+    """One instance per state with its own DC sources, every cell node .nodeset to its history's value."""
+    v = corner["vdd_v"]
+    L = ["* slicefabric characteriser: DC operating points of the leakage states (%s, %s)" % (cell, corner["name"]),
+         '.lib "%s" %s' % (corner["spice_lib"], corner["models"]), '.include "%s"' % cellfile,
+         ".temp %g" % corner["temp_c"], ".option temp=%g" % corner["temp_c"], "VGND vgnd 0 0", "VNB vnb 0 0"]
+    for k, st in enumerate(states):
+        c, d, _ = st["state"]
+        nets = {"CLK": "clk%d" % k, "D": "d%d" % k, "Q": "q%d" % k, "VPWR": "vpwr%d" % k, "VPB": "vpb%d" % k,
+                "VGND": "vgnd", "VNB": "vnb"}
+        L += ["VPWR%d vpwr%d 0 %g" % (k, k, v), "VPB%d vpb%d 0 %g" % (k, k, v),
+              "VCLK%d clk%d 0 %g" % (k, k, c * v), "VD%d d%d 0 %g" % (k, k, d * v),
+              "XS%d %s %s" % (k, " ".join(nets[p.upper()] for p in ports), cell)]
+        L.append(".nodeset v(q%d)=%.6f" % (k, st["q"]))
+        for n, val in st["nodes"].items():
+            L.append(".nodeset v(xs%d.%s)=%.6f" % (k, n.split(".", 1)[1], val))
+    return "\n".join(L + [".end", ""])
+
+
 def task_leak(ctx: dict) -> dict:
+    """Leakage per (CLK, D, Q) state, entered in the LEAK_PLAN order (the stated history).  Static states:
+    .op of the state's DC sources with every cell node .nodeset to its value LEAK_SETTLE_NS after entry;
+    dynamic states: mean power over [LEAK_SETTLE_NS, + LEAK_AVG_NS] after entry.  Power = sum of V*I of
+    VPWR, VPB and the input sources at VDD.  The DC points of the dynamic states are recorded (not used)."""
     vdd = ctx["vdd"]
     sp = Ngspice(ctx["rundir"] / "leak", ctx["deck"])
     try:
@@ -383,21 +434,66 @@ def task_leak(ctx: dict) -> dict:
                 k = "s%d%d%d" % state
                 for s in ("vpwr", "vpb", "vclk", "vd"):
                     meas.append("meas tran %s_%s avg i(%s) from=%s to=%s" % (k, s, s, fmt_ns(a), fmt_ns(b)))
-                meas.append("meas tran %s_q find v(q) at=%s" % (k, fmt_ns(b)))
-                marks.append((k, state))
+                meas.append("meas tran %s_q find v(q) at=%s" % (k, fmt_ns(a)))
+                marks.append((k, state, a))
         sp.cmd([LEAK_OPTIONS])
         res = sp.tran(seq.waves(), LOADS[0], seq.t, 0.05, meas)
-        out = {}
-        for k, state in marks:
-            qv = res[k + "_q"]
-            if (qv > vdd / 2) != bool(state[2]):
-                raise SpiceError(f"leakage run: Q={qv:.3f} V, expected state {state}")
-            p = -vdd * (res[k + "_vpwr"] + res[k + "_vpb"])
-            p -= vdd * state[0] * res[k + "_vclk"] + vdd * state[1] * res[k + "_vd"]
-            out[when_of(state)] = p * 1e9     # nW
+        nodes = cell_nodes(sp)
+        nmeas = []
+        for k, state, a in marks:
+            nmeas += ["meas tran %s_n%d find v(%s) at=%s" % (k, i, n, fmt_ns(a)) for i, n in enumerate(nodes)]
+        got = {}
+        for i in range(0, len(nmeas), 200):
+            for line in sp.cmd(nmeas[i:i + 200]):
+                m = re.match(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)", line.strip().lower())
+                if m:
+                    got[m.group(1)] = float(m.group(2))
     finally:
         sp.close()
-    return {"kind": "leak", "data": out}
+    out, dyn, states = {}, {}, []
+    for k, state, a in marks:
+        qv = res[k + "_q"]
+        if (qv > vdd / 2) != bool(state[2]):
+            raise SpiceError(f"leakage run: Q={qv:.3f} V, expected state {state}")
+        p = -vdd * (res[k + "_vpwr"] + res[k + "_vpb"])
+        p -= vdd * state[0] * res[k + "_vclk"] + vdd * state[1] * res[k + "_vd"]
+        if state[0] != STATIC_CLK:
+            out[when_of(state)] = p * 1e9     # nW, dynamic state: window mean
+        try:
+            vals = {n: got["%s_n%d" % (k, i)] for i, n in enumerate(nodes)}
+        except KeyError as e:
+            raise SpiceError(f"leakage run: node voltage {e} of state {state} not measured") from e
+        states.append({"state": state, "q": qv, "nodes": vals})
+    sp2 = Ngspice(ctx["rundir"] / "leak_op", leak_op_deck(ctx["corner"], ctx["cellfile"], ctx["ports"],
+                                                          ctx["cell"], states))
+    try:
+        prints = []
+        for k in range(len(states)):
+            prints += ["print v(q%d) i(vpwr%d) i(vpb%d) i(vclk%d) i(vd%d)" % (k, k, k, k, k)]
+        lines = sp2.cmd([LEAK_OPTIONS, "op"] + prints)
+    finally:
+        sp2.close()
+    val = {}
+    for line in lines:
+        m = re.match(r"^\s*(v\(q\d+\)|i\(v\w+\))\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)", line.strip().lower())
+        if m:
+            val[m.group(1)] = float(m.group(2))
+    for k, st in enumerate(states):
+        c, d, q = st["state"]
+        try:
+            vq = val["v(q%d)" % k]
+            i = {s: val["i(%s%d)" % (s, k)] for s in ("vpwr", "vpb", "vclk", "vd")}
+        except KeyError as e:
+            raise SpiceError(f"leakage .op: {e} not printed ({ctx['rundir'] / 'leak_op'})") from e
+        p = -vdd * (i["vpwr"] + i["vpb"]) - vdd * (c * i["vclk"] + d * i["vd"])
+        on_rail = abs(vq - q * vdd) <= 0.1 * vdd
+        if c == STATIC_CLK:
+            if not on_rail:
+                raise SpiceError(f"leakage .op: static state {when_of(st['state'])} is no DC solution (Q={vq:.3f} V)")
+            out[when_of(st["state"])] = p * 1e9
+        else:
+            dyn[when_of(st["state"])] = {"q_v": vq, "power_nw": p * 1e9, "q_on_rail": on_rail}
+    return {"kind": "leak", "data": out, "dc_of_dynamic_states": dyn}
 
 
 # ------------------------------------------------------------------------------------------------
@@ -447,28 +543,86 @@ def passes(r: dict, dref: float) -> bool:
     return r["delay"] is not None and r["delay"] <= (1 + PUSHOUT) * dref and not r["second"] and r["endok"]
 
 
-def bisect(sp: Ngspice, vdd: float, edge: str, kind: str, new: int, dslew: float, cslew: float) -> dict:
+def bisect(sp: Ngspice, vdd: float, edge: str, kind: str, new: int, dslew: float, cslew: float,
+           guess: float | None = None) -> dict:
+    """Setup/hold limit of one table entry: the smallest passing x to RESOLUTION_NS.  Without a guess the
+    bracket is the stimulus's fixed bounds; with one (the neighbouring entry's limit) it gallops out from
+    the guess in steps of GALLOP0_NS x 4^k.  Then bisection, at most BISECT_ITERS steps."""
     b = bounds(kind, ramp_of(cslew), ramp_of(dslew))
     ref = constraint_sim(sp, vdd, edge, kind, new, dslew, cslew, b["ref"])
     if ref["delay"] is None or ref["second"] or not ref["endok"]:
         raise SpiceError(f"{kind} {edge} D{'rise' if new else 'fall'}: reference run does not capture")
     dref = ref["delay"]
-    lo, hi = b["lo"], b["hi"]
-    if not passes(constraint_sim(sp, vdd, edge, kind, new, dslew, cslew, hi), dref):
-        raise SpiceError(f"{kind} {edge}: upper bracket {hi:.3f} ns fails")
-    for _ in range(3 if kind == "setup" else 1):   # a hold pulse cannot be moved earlier than `lo`
-        if not passes(constraint_sim(sp, vdd, edge, kind, new, dslew, cslew, lo), dref):
-            break
-        lo -= 1.0
+    name = f"{kind} {edge} D{'rise' if new else 'fall'} {dslew}/{cslew}"
+    trials = [1]
+
+    def ok(x):
+        trials[0] += 1
+        return passes(constraint_sim(sp, vdd, edge, kind, new, dslew, cslew, x), dref)
+    lo_lim = b["lo"] - (3.0 if kind == "setup" else 0.0)      # a hold pulse cannot be moved earlier than lo
+    if guess is None:
+        lo, hi = b["lo"], b["hi"]
+        if not ok(hi):
+            raise SpiceError(f"{name}: upper bracket {hi:.3f} ns fails")
+        while ok(lo):
+            if lo <= lo_lim:
+                raise SpiceError(f"{name}: no failing lower bracket")
+            lo -= 1.0
     else:
-        raise SpiceError(f"{kind} {edge}: no failing lower bracket")
+        lo = hi = None
+        for k in range(8):                      # upward: find a passing x above the guess
+            x = min(guess + GALLOP0_NS * 4 ** k, b["hi"])
+            if ok(x):
+                hi = x
+                break
+            lo = x
+            if x >= b["hi"]:
+                raise SpiceError(f"{name}: upper bracket {x:.3f} ns fails")
+        if hi is None:
+            raise SpiceError(f"{name}: no passing bracket above the guess {guess:.4f} ns")
+        for k in range(8 if lo is None else 0):  # downward: find a failing x below the guess
+            x = max(guess - GALLOP0_NS * 4 ** k, lo_lim)
+            if not ok(x):
+                lo = x
+                break
+            hi = x
+            if x <= lo_lim:
+                raise SpiceError(f"{name}: no failing lower bracket")
+        if lo is None:
+            raise SpiceError(f"{name}: no failing bracket below the guess {guess:.4f} ns")
     for _ in range(BISECT_ITERS):
+        if hi - lo <= RESOLUTION_NS:
+            break
         mid = 0.5 * (lo + hi)
-        if passes(constraint_sim(sp, vdd, edge, kind, new, dslew, cslew, mid), dref):
+        if ok(mid):
             hi = mid
         else:
             lo = mid
-    return {"value": hi, "fail": lo, "dref": dref}
+    if hi - lo > RESOLUTION_NS:
+        raise SpiceError(f"{name}: bracket {hi - lo:.5f} ns wide after {BISECT_ITERS} steps")
+    return {"value": hi, "fail": lo, "dref": dref, "trials": trials[0]}
+
+
+def captured_of(kind: str, table: str) -> int:
+    """The value a constraint table's searches capture (`new` of constraint_sim).  Liberty names a constraint
+    table after the transition of the constrained pin (D) at the check: setup rise_constraint = D rises
+    before the edge (a 1 is captured); hold rise_constraint = D rises AFTER the edge while the captured 0
+    must survive (OpenSTA picks the arc whose transition is the data arriving at D)."""
+    d_rises = table == "rise_constraint"
+    return int(d_rises) if kind == "setup" else int(not d_rises)
+
+
+def guess_of(done: dict, i: int, j: int) -> float | None:
+    """Where to start the search of entry (i, j): the entries before it in the table (row-major order),
+    extrapolated across the cell of the table when three neighbours are known."""
+    v = {k: r["value"] for k, r in done.items()}
+    if i and j:
+        return v["%d|%d" % (i, j - 1)] + v["%d|%d" % (i - 1, j)] - v["%d|%d" % (i - 1, j - 1)]
+    if j:
+        return v["%d|%d" % (i, j - 1)]
+    if i:
+        return v["%d|%d" % (i - 1, j)]
+    return None
 
 
 def task_constraint(ctx: dict, edge: str, kind: str, new: int) -> dict:
@@ -477,7 +631,7 @@ def task_constraint(ctx: dict, edge: str, kind: str, new: int) -> dict:
     try:
         for i, ds in enumerate(CSLEWS):
             for j, cs in enumerate(CSLEWS):
-                out["%d|%d" % (i, j)] = bisect(sp, ctx["vdd"], edge, kind, new, ds, cs)
+                out["%d|%d" % (i, j)] = bisect(sp, ctx["vdd"], edge, kind, new, ds, cs, guess_of(out, i, j))
     finally:
         sp.close()
     return {"kind": "constraint", "edge": edge, "type": kind, "new": new, "data": out}
@@ -562,20 +716,25 @@ def write_liberty(path: Path, cell: str, corner: dict, netlist: str, results: li
     L.append("   netlist sha256 %s; characteriser sha256 %s" % (file_sha(netlist_path), code_sha()))
     L.append("   models: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (one model set for every bench)")
     L.append("   delays 50-50 %; transitions 20-80 % (slew_derate 1.0); input ramps linear (0-100 % = slew/0.6)")
-    L.append("   setup/hold: bisection, %d iterations, failure = no Q crossing toward the new value, clk->Q 50-50 %%"
-             " > %.0f %% above the reference, a second Q crossing, or Q ends > 10 %% VDD from the rail;"
-             " Q load %.4f pF" % (BISECT_ITERS, PUSHOUT * 100, CONSTRAINT_LOAD))
+    L.append("   setup/hold: bisection to %.2f ps (the passing end is reported), failure = no Q crossing toward the new"
+             " value, clk->Q 50-50 %% > %.0f %% above the reference, a second Q crossing, or Q ends > 10 %% VDD from the rail;"
+             " Q load %.4f pF" % (RESOLUTION_NS * 1000, PUSHOUT * 100, CONSTRAINT_LOAD))
     L.append("   CLK->Q internal energy = VDD*charge(VPWR+VPB) from 0.02 ns before the CLK ramp to W after its start,"
              " W = 0.5 + 1.5*ramp + 150 ns/pF*Cload*(1.8/VDD)^2 ns, minus the static current (mean over the 0.2 ns"
              " before) over that window, minus Cload*VDD^2 on a Q rise")
-    L.append("   input-pin internal energy: the same with W = 1.0 + 1.5*ramp ns, no output change; pin cap = full-swing charge of the pin source between settled states"
+    L.append("   input-pin internal energy: the same with W = 1.0 + 1.5*ramp ns, no output change, each event entered from a"
+             " settled state (CLK events with D&Q: node A at VDD, the 1 captured by a rising edge before the falling one);"
+             " pin cap = full-swing charge of the pin source between settled states"
              " / VDD (ramp %.3f ns, integrated to settling), worst over the other input's states" % CAP_SLEW)
     L.append("   Q internal_power when \"CLK\" = rising-edge events (CLK high after the edge),"
              " when \"!CLK\" = falling-edge events")
-    L.append("   leakage: states entered in the order (from CLK=0 D=0) CLK+ D+ CLK- D- (D+) CLK+ D- CLK- D+,"
-             " each settled %.0f ns, mean over %.0f ns, sum of V*I of VPWR, VPB, CLK, D sources"
-             " (a state's leakage depends on how it was entered); area from %s */" % (
-                 LEAK_SETTLE_NS, LEAK_AVG_NS, area_src))
+    L.append("   setup/hold tables are named after D's transition at the check: setup rise_constraint = D rises before"
+             " the edge; hold rise_constraint = D rises after the edge while the captured 0 survives")
+    L.append("   leakage: states entered in the order (from CLK=0 D=0) CLK+ D+ CLK- D- (D+) CLK+ D- CLK- D+;"
+             " static states (!CLK, keeper loop closed): DC operating point with every cell node .nodeset to its"
+             " value %.0f ns after entry; dynamic states (CLK, node E held by charge; their DC solution is another"
+             " state): mean over %.0f..%.0f ns after entry; sum of V*I of VPWR, VPB, CLK, D sources; area from %s */" % (
+                 LEAK_SETTLE_NS, LEAK_SETTLE_NS, LEAK_SETTLE_NS + LEAK_AVG_NS, area_src))
     L.append('library ("%s") {' % corner["libname"])
     L += [I + x for x in [
         'technology ("cmos");', 'delay_model : "table_lookup";',
@@ -656,8 +815,8 @@ def write_liberty(path: Path, cell: str, corner: dict, netlist: str, results: li
         for kind in ("setup", "hold"):
             L += [K + "timing () {", K + I + 'related_pin : "CLK";',
                   K + I + 'timing_type : "%s_%s";' % (kind, "rising" if edge == "rise" else "falling")]
-            for new, nm in ((1, "rise_constraint"), (0, "fall_constraint")):
-                d = cons[(edge, kind, new)]
+            for nm in ("rise_constraint", "fall_constraint"):
+                d = cons[(edge, kind, captured_of(kind, nm))]
                 rows = [[d["%d|%d" % (i, j)]["value"] for j in range(c)] for i in range(c)]
                 L += table(nm, "vio_%dx%d" % (c, c), CSLEWS, CSLEWS, rows, FMT_T, K + I)
             L.append(K + "}")
@@ -707,8 +866,8 @@ def main(argv=None) -> int:
     rundir.mkdir(parents=True)
     cellfile = rundir / "cell.sp"
     ports = slfspice.prepare_netlist(a.netlist, a.cell, cellfile)
-    ctx = {"vdd": corner["vdd_v"], "rundir": rundir,
-           "deck": make_deck(corner, str(cellfile), ports, a.cell)}
+    ctx = {"vdd": corner["vdd_v"], "rundir": rundir, "corner": corner, "cellfile": str(cellfile), "ports": ports,
+           "cell": a.cell, "deck": make_deck(corner, str(cellfile), ports, a.cell)}
     tasks = []
     for edge in ("rise", "fall"):
         for kind in ("setup", "hold"):

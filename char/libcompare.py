@@ -8,7 +8,9 @@ Pass = the same structure (same groups: cells, pins, timing arcs keyed by relate
 internal_power keyed by related_pin + when, leakage_power keyed by when, the same tables with the same
 index axes, the same string attributes) and every figure within 1 % or an absolute floor, whichever is
 larger.  Floors: times (ns: delay/transition/constraint tables and time attributes) 0.0005 ns = 0.5 ps;
-capacitance 0.00001 pF; internal energy 0.0001 pJ; leakage 0.001 nW; anything else 1e-9.
+capacitance 0.00001 pF; internal energy 0.000002 pJ (2 units of the printed resolution: CLK pin-power
+entries are -0.02 to -1.4 fJ, so a larger floor would hide a factor of 2); leakage 0.001 nW; anything
+else 1e-9.
 Verdict JSON with every miss (and the count of figures compared); exit 1 on a miss, 2 on a read error.
 """
 from __future__ import annotations
@@ -22,7 +24,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import libparse  # noqa: E402
 
 REL = 0.01
-FLOOR = {"time": 0.0005, "cap": 0.00001, "energy": 0.0001, "leak": 0.001, "other": 1e-9}
+FLOOR = {"time": 0.0005, "cap": 0.00001, "energy": 0.000002, "leak": 0.001, "other": 1e-9}
 TIME_TABLES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint"}
 ENERGY_TABLES = {"rise_power", "fall_power"}
 TIME_ATTRS = {"max_transition", "default_max_transition"}

@@ -12,6 +12,14 @@ Edits (applied in order, text-level: everything else stays byte-identical):
   {"op": "swap_tables", "pin": P, "timing_type": T, "a": NAME1, "b": NAME2}
   {"op": "specify_scale", "match": TEXT, "index": k, "factor": F, "add": A}
                                           (k-th number of the first specify line containing TEXT -> x*F + A)
+  {"op": "specify_from_lib", "entry": [KIND, CLKEDGE, DEDGE|SENSE], "delta": A}
+                                          (that specify figure := the Liberty lookup + A, 6 decimals; needs the
+                                           Liberty figures: build(case, text, lib_figures=specify.figures(lib)))
+  "scale" also takes "add": A (x*F + A, 6 decimals when A is given).
+  {"op": "scale_power", "pin": P, "when": W, "table": NAME, "factor": F, "at": null | [i, j] | [j], "add": A}
+                                          (the internal_power group of pin P whose when is exactly W)
+  {"op": "scale_attr", "pin": P, "attr": NAME, "factor": F}      (a simple attribute of pin P, e.g. capacitance)
+  {"op": "scale_leak", "when": W | null, "factor": F}   (one leakage_power value, or every one and cell_leakage_power)
 """
 from __future__ import annotations
 
@@ -67,7 +75,30 @@ def table_span(text: str, lo: int, hi: int, name: str) -> tuple[int, int]:
     return g[0]
 
 
-def scale_values(block: str, factor: float, at) -> str:
+def power_span(text: str, pin: str, when: str) -> tuple[int, int]:
+    lo, hi = pin_span(text, pin)
+    found = [(a, b) for a, b in _groups(text, lo, hi, r"\binternal_power\s*\(\s*\)\s*\{")
+             if re.search(r'\bwhen\s*:\s*"%s"\s*;' % re.escape(when), text[a:b])]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} internal_power groups when {when} on pin {pin}")
+    return found[0]
+
+
+def _num(t: str, factor: float, add: float | None) -> str:
+    dec = len(t.split(".")[1]) if "." in t else 5
+    if add is not None:
+        dec = max(dec, 6)
+    return "%.*f" % (dec, float(t) * factor + (add or 0.0))
+
+
+def scale_attr(block: str, attr: str, factor: float) -> str:
+    pat = r"(^|[\s{;])(%s\s*:\s*)([-+\d.eE]+)(\s*;)" % re.escape(attr)
+    if not re.search(pat, block):
+        raise ValueError(f"no attribute {attr}")
+    return re.sub(pat, lambda m: m.group(1) + m.group(2) + _num(m.group(3), factor, None) + m.group(4), block, count=1)
+
+
+def scale_values(block: str, factor: float, at, add: float | None = None) -> str:
     m = re.search(r"values\s*\((.*?)\)\s*;", block, re.S)
     rows = re.findall(r'"([^"]*)"', m.group(1))
     new_rows = []
@@ -75,9 +106,8 @@ def scale_values(block: str, factor: float, at) -> str:
         toks = [t.strip() for t in r.split(",")]
         out = []
         for j, t in enumerate(toks):
-            if at is None or (i, j) == tuple(at):
-                dec = len(t.split(".")[1]) if "." in t else 5
-                t = "%.*f" % (dec, float(t) * factor)
+            if at is None or tuple(at) in ((i, j), (j,)):
+                t = _num(t, factor, add)
             out.append(t)
         new_rows.append(", ".join(out))
     it = iter(new_rows)
@@ -90,7 +120,25 @@ def apply(text: str, edit: dict) -> str:
     if op == "scale":
         a, b = timing_span(text, edit["pin"], edit["timing_type"])
         ta, tb = table_span(text, a, b, edit["table"])
-        return text[:ta] + scale_values(text[ta:tb], edit["factor"], edit.get("at")) + text[tb:]
+        return text[:ta] + scale_values(text[ta:tb], edit["factor"], edit.get("at"), edit.get("add")) + text[tb:]
+    if op == "scale_power":
+        a, b = power_span(text, edit["pin"], edit["when"])
+        ta, tb = table_span(text, a, b, edit["table"])
+        return text[:ta] + scale_values(text[ta:tb], edit["factor"], edit.get("at"), edit.get("add")) + text[tb:]
+    if op == "scale_attr":
+        a, b = pin_span(text, edit["pin"])
+        hdr = text.index("{", a) + 1
+        return text[:hdr] + scale_attr(text[hdr:b], edit["attr"], edit["factor"]) + text[b:]
+    if op == "scale_leak":
+        def one(m):
+            if edit.get("when") is not None and f'"{edit["when"]}"' not in m.group(0):
+                return m.group(0)
+            return m.group(1) + _num(m.group(2), edit["factor"], None) + m.group(3)
+        t = re.sub(r'(leakage_power\s*\(\s*\)\s*\{[^}]*?\bvalue\s*:\s*)([-+\d.eE]+)(\s*;)', one, text)
+        if edit.get("when") is None:
+            t = re.sub(r"(cell_leakage_power\s*:\s*)([-+\d.eE]+)(\s*;)",
+                       lambda m: m.group(1) + _num(m.group(2), edit["factor"], None) + m.group(3), t, count=1)
+        return t
     if op == "relabel":
         a, b = timing_span(text, edit["pin"], edit["timing_type"])
         blk = re.sub(r'(timing_type\s*:\s*)"?%s"?' % re.escape(edit["timing_type"]), r'\1"%s"' % edit["to"], text[a:b], count=1)
@@ -122,12 +170,31 @@ def apply(text: str, edit: dict) -> str:
         new = "%.*f" % (dec, float(m.group(0)) * edit["factor"] + edit.get("add", 0.0))
         lines[hits[0]] = ln[:m.start()] + new + ln[m.end():]
         return "\n".join(lines)
+    if op == "specify_from_lib":
+        kind, clk, third = edit["entry"]
+        want = edit["_figures"][(kind, clk, third)] + edit["delta"]
+        lines = text.split("\n")
+        if kind == "path":
+            pat, idx = "(%s CLK => (Q +: D))" % clk, 0 if third == "rise" else 1
+        else:
+            pat, idx = "$setuphold(%s CLK, %s D" % (clk, third), 0 if kind == "setup" else 1
+        hits = [i for i, ln in enumerate(lines) if pat in ln and not ln.lstrip().startswith("//")]
+        if not hits:
+            raise ValueError(f"no specify line with {pat!r}")
+        ln = lines[hits[0]]
+        m = list(re.finditer(r"-?\d+\.\d+", ln))[idx]
+        lines[hits[0]] = ln[:m.start()] + "%.6f" % want + ln[m.end():]
+        return "\n".join(lines)
     raise ValueError(f"unknown edit op {op}")
 
 
-def build(case: dict, src_text: str) -> str:
+def build(case: dict, src_text: str, lib_figures: dict | None = None) -> str:
     t = src_text
     for e in case["edits"]:
+        if e["op"] == "specify_from_lib":
+            if lib_figures is None:
+                raise ValueError("specify_from_lib needs the Liberty figures")
+            e = dict(e, _figures=lib_figures)
         t = apply(t, e)
     if t == src_text:
         raise ValueError("case edits changed nothing")

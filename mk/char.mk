@@ -10,8 +10,7 @@
 # Netlists: by default the Magic RC extractions of the spec's RC pairing (tt = RC nom, ss = RC max; `make
 # extract` writes them; `make check` runs the gates on them), so the committed Liberty files are post-layout.
 # The schematic instead:  make char CHAR_NETLIST_tt=cells/detff/detff.spice CHAR_NETLIST_ss=cells/detff/detff.spice
-# Runtime (2 cores): characterisation ~4.5 min per corner on the RC netlists (~2.5 min on the schematic);
-# the independent bench ~6 min per corner on the RC netlists (~3 min on the schematic).
+# Run times are reported in the top README ("CI time"), never asserted.
 PYTHON  ?= python3
 JOBS    ?= 2
 CORNERS ?= tt ss

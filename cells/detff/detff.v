@@ -30,10 +30,10 @@ module detff (
 // from detff__tt.lib at CLK slew 0.150 ns, Q load 0.0050 pF, D slew 0.200 ns (spec sdc figures); ns
         (posedge CLK => (Q +: D)) = (0.203, 0.258);
         (negedge CLK => (Q +: D)) = (0.356, 0.271);
-        $setuphold(posedge CLK, posedge D, 0.189, 0.004);
-        $setuphold(posedge CLK, negedge D, 0.070, 0.111);
-        $setuphold(negedge CLK, posedge D, 0.045, -0.034);
-        $setuphold(negedge CLK, negedge D, 0.193, 0.046);
+        $setuphold(posedge CLK, posedge D, 0.189, 0.111);
+        $setuphold(posedge CLK, negedge D, 0.070, 0.004);
+        $setuphold(negedge CLK, posedge D, 0.045, 0.046);
+        $setuphold(negedge CLK, negedge D, 0.193, -0.034);
 // END SPECIFY
     endspecify
 endmodule

@@ -303,9 +303,14 @@ from `sim/hold.py`. Regenerate with `make extract`, `make char CHAR_NETLIST_tt=.
 and `sim/hold.py --netlist ...`.
 
 **Cell:** 25 sites, 27.37 um2, 17 transistors (sizes in "Sizing"). Pin capacitance CLK 8.3 fF, D
-7.2 fF (tt); 9.4 / 8.1 fF (ss). Liberty leakage 0.90 nW (tt), 4.38 nW (ss), averaged over the 8 states;
-these are transient values just after each state is entered, and the clock-low Q = 1 states draw far
-more at their DC operating point (table below, and UNMET.md).
+7.2 fF (tt); 9.4 / 8.1 fF (ss). Liberty leakage (mean of the 8 states) 12.2 nW (tt), 9.4 nW (ss):
+- the static, clock-low states at their DC operating point: 0.36 / 0.75 nW with Q = 0 (D = 0 / 1),
+  **84.5** / 10.3 nW with Q = 1 at tt (2.0 / 4.7 and **55.6** / 3.0 nW at ss). Held Q = 1 with D = 0 is
+  the degraded '1' at node A: A settles below VDD through NM1 and INV1's pfet conducts.
+- the dynamic, clock-high states (node E held by its charge) as the mean 20-30 ns after entry: 0.31 to
+  0.55 nW at tt, 2.0 to 3.7 nW at ss. Their DC solution is another state: with CLK stopped high and
+  D = 0 the cell settles with E at mid-rail and draws 20.9 uW at tt (11.6 uA) and 2.4 uW at ss
+  (UNMET.md, `detff.clockhigh.dc`). Gate the clock low.
 
 **CLK -> Q** (CLK slew 0.2 ns, Q load 6 fF, from the Liberty tables):
 
@@ -322,15 +327,18 @@ the wide contact lanes put junction capacitance on every internal node.
 
 | corner | setup rising, D rise / fall | setup falling, D rise / fall | hold rising, D rise / fall | hold falling, D rise / fall |
 |---|---|---|---|---|
-| tt | 189 / 70 | 45 / 193 | 4 / 111 | -34 / 46 |
-| ss | 235 / 73 | 65 / 250 | 20 / 123 | -4 / 55 |
+| tt | 189 / 70 | 45 / 193 | 111 / 4 | 46 / -34 |
+| ss | 235 / 73 | 65 / 250 | 123 / 20 | 55 / -4 |
+
+"D rise" is the Liberty `rise_constraint`: for setup D rises before the edge, for hold D rises *after*
+it while the 0 the edge captured must survive. (Before issue 5 the hold columns were swapped.)
 
 **Energy per clock edge** (internal energy from VPWR, CLK slew 0.2 ns, Q 6 fF; fJ):
 
 | corner | rising edge, Q rises / falls | falling edge, Q rises / falls | no output change, rising / falling edge |
 |---|---|---|---|
-| tt | 9.3 / 25.8 | 34.4 / 56.4 | -1.2 / 33.4 (D=Q=0); -1.4 / 23.7 (D=Q=1) |
-| ss | 8.1 / 21.7 | 30.3 / 48.9 | -1.1 / 28.3 (D=Q=0); -1.4 / 21.2 (D=Q=1) |
+| tt | 9.3 / 25.8 | 34.4 / 56.4 | -1.2 / 33.4 (D=Q=0); -1.0 / 23.7 (D=Q=1) |
+| ss | 8.1 / 21.7 | 30.3 / 48.9 | -1.1 / 28.3 (D=Q=0); -1.1 / 21.2 (D=Q=1) |
 
 The falling edge costs most: NM1 and INV1 fight over node A until the new value reaches Q.
 
