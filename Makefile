@@ -66,7 +66,7 @@ CHAR_JOBS ?= $(shell n=$$(( $(NPROC) / 2 )); [ $$n -ge 2 ] && echo $$n || echo 2
 check: all
 	$(MAKE) extract
 	CHAR_JOBS=$(CHAR_JOBS) DETFF_NETLIST_TT=$(CURDIR)/$(EXT)/detff.rc_nom.spice DETFF_NETLIST_SS=$(CURDIR)/$(EXT)/detff.rc_max.spice \
-	  $(PYTHON) -m pytest -n $(NPROC) --dist loadfile -p no:cacheprovider tests/
+	  $(PYTHON) -m pytest -n $(NPROC) --dist loadfile -p no:cacheprovider --durations=20 tests/
 
 clean:
 	rm -rf build
