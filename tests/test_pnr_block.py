@@ -173,7 +173,8 @@ def test_only_our_cells_in_block(run):
     comps = check_taps.parse_def(need(run / "block.def").read_text())["components"]
     masters = {c["master"] for c in comps}
     assert masters <= LIB_CELLS, f"cells from outside our library: {masters - LIB_CELLS}"
-    assert "detff" in masters and SPEC["cells"]["tap"] in masters
+    assert masters == LIB_CELLS, f"library cells the block does not use: {LIB_CELLS - masters}"
+    assert "detff" in masters and SPEC["cells"]["tap"] in masters and set(SPEC["cells"]["fill"]) <= masters
     for f in ("block_pg.v", "block_sta.v"):
         text = need(run / f).read_text()
         _, insts = v2spice.parse_verilog(text, SPEC_TOP)
