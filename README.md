@@ -79,14 +79,12 @@ under 1 min). `make check` runs pytest with one worker per core, one test module
 characterisation module (`tests/test_char_detff.py`) is the critical path, and the other worker
 finishes every other module inside it:
 
-| where | 2-core wall |
+| where (pytest's durations, same run) | 2-core wall |
 |---|---|
 | characterise detff, tt / ss (15 tasks each, 2 jobs) | 5.9 / 4.8 min |
 | independent bench, tt / ss (every one of the 427 Liberty entries; ~415 runs each) | 2.8 / 3.0 min |
-| damaged Liberty, model and libcompare cases (62; the bench reuses its run memo, only moved setup/hold brackets are simulated) | about 4 min |
-| sign-off modules (DRC, LVS, views, damaged layouts, latch-up rows), other worker | about 5 min |
-| simulation benches (functional and hold at tt and ss, damaged netlists), other worker | about 3 min |
-| block flow (place, route, merged DRC/LVS, RC extraction, STA), spec and CI checks, other worker | about 1.5 min |
+| the rest of the module: damaged Liberty, model and libcompare cases (62; the bench reuses its run memo, only moved setup/hold brackets are simulated), specify, OpenSTA | 4.0 min |
+| every other module, on the other worker, inside that time; the slowest: damaged layouts 2.2 min, cell DRC 1.0 min, functional bench tt 0.9 min / ss 0.6 min | - |
 
 The setup/hold searches are the largest share of the characterisation (~80 % of its runs): each
 entry starts from its neighbours' limits and stops at 0.25 ps. `make check` prints its 20 slowest
