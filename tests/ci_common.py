@@ -1,13 +1,16 @@
 """Shared by tests/test_ci_*.py: repository paths, the kit's standard-cell LEF, a small LEF reader.
 
-The LEF reader knows what these tests read: a MACRO's SIZE, SITE, and each PIN's USE with its
-(layer, rect) port shapes; a SITE's CLASS and SIZE. Nothing of the tools' output is read.
+A MACRO is read by flow/signoff/lefcheck.py's reader (SIZE, SITE, CLASS, each PIN's USE and port
+shapes); a SITE's SIZE by lef_size. Nothing of the tools' output is read.
 """
 import os
 import re
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "flow" / "signoff"))
+import lefcheck  # noqa: E402  (its MACRO reader; imports klayout.db, which python3 has here)
 PDK = "sky130A"
 
 
@@ -40,20 +43,9 @@ def lef_size(text: str, name: str, kind: str = "MACRO") -> tuple[float, float]:
 
 def lef_macro(text: str, name: str) -> dict:
     """{'size': (w, h), 'site': str|None, 'class': str|None,
-        'pins': {pin: {'use': str|None, 'shapes': [(layer, (x0, y0, x1, y1)), ...]}}}"""
-    body = _block(text, "MACRO", name)
-    pins = {}
-    for m in re.finditer(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", body, re.M | re.S):
-        use = re.search(r"^\s*USE\s+(\w+)\s*;", m.group(2), re.M)
-        shapes, layer = [], None
-        for ln in m.group(2).splitlines():
-            t = ln.split()
-            if t[:1] == ["LAYER"]:
-                layer = t[1]
-            elif t[:1] == ["RECT"]:
-                shapes.append((layer, tuple(float(v) for v in t[1:5])))
-        pins[m.group(1)] = {"use": use.group(1) if use else None, "shapes": shapes}
-    site = re.search(r"^\s*SITE\s+(\S+)\s*;", body, re.M)
-    cls = re.search(r"^\s*CLASS\s+(\w+)", body, re.M)
-    return {"size": lef_size(text, name), "site": site.group(1) if site else None,
-            "class": cls.group(1) if cls else None, "pins": pins}
+        'pins': {pin: {'use': str|None, 'shapes': [(layer, (x0, y0, x1, y1)), ...]}}}
+    read by the sign-off LEF check's own reader (flow/signoff/lefcheck.py)."""
+    mac = lefcheck.read_macro(text, name)
+    pins = {pin: {"use": mac["use"].get(pin), "shapes": [(layer, r) for layer, rects in layers.items() for r in rects]}
+            for pin, layers in mac["pins"].items()}
+    return {"size": mac["size"], "site": mac["site"], "class": mac["class"], "pins": pins}

@@ -25,21 +25,27 @@ LAYERS = {  # LEF layer: (pin shape layer, label layer)
 
 
 def parse_lef(path, cell):
-    toks = []
     with open(path) as fh:
-        for ln in fh:
-            ln = ln.split("#", 1)[0]
-            toks += re.findall(r";|[^\s;]+", ln)
+        return read_macro(fh.read(), cell, str(path))
+
+
+def read_macro(text, cell, where="the LEF text"):
+    """MACRO `cell` of a LEF text: {'pins': {pin: {layer: [(x0, y0, x1, y1), ...]}}, 'origin', 'size',
+    'site', 'class', 'use': {pin: USE}} (um; OBS skipped)."""
+    toks = []
+    for ln in text.splitlines():
+        ln = ln.split("#", 1)[0]
+        toks += re.findall(r";|[^\s;]+", ln)
     i, n = 0, len(toks)
     mac = None
     while i < n:
         if toks[i] == "MACRO" and toks[i + 1] == cell:
-            mac = {"pins": {}, "origin": (0.0, 0.0), "size": None}
+            mac = {"pins": {}, "origin": (0.0, 0.0), "size": None, "site": None, "class": None, "use": {}}
             i += 2
             break
         i += 1
     if mac is None:
-        raise SystemExit("MACRO %s not in %s" % (cell, path))
+        raise SystemExit("MACRO %s not in %s" % (cell, where))
     pin, lay, depth_port = None, None, False
     while i < n:
         t = toks[i]
@@ -52,6 +58,14 @@ def parse_lef(path, cell):
         if t == "SIZE":
             mac["size"] = (float(toks[i + 1]), float(toks[i + 3]))
             i += 4
+            continue
+        if t in ("SITE", "CLASS") and pin is None and mac[t.lower()] is None:
+            mac[t.lower()] = toks[i + 1]
+            i += 2
+            continue
+        if t == "USE" and pin is not None and not depth_port:
+            mac["use"][pin] = toks[i + 1]
+            i += 2
             continue
         if t == "PIN" and pin is None:
             pin = toks[i + 1]
