@@ -145,11 +145,7 @@ class Ngspice:
         lines.append("tran %.4e %.6e 0 %.4e" % (tmax * 1e-9, tstop * 1e-9, tmax * 1e-9))
         lines += meas
         out = self.cmd(lines)
-        res = {}
-        for line in out:
-            m = re.match(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)", line.strip().lower())
-            if m:
-                res[m.group(1)] = float(m.group(2))
+        res = values(out)
         aborted = any("simulation(s) aborted" in ln or "Timestep too small" in ln for ln in out)
         if not aborted and not any("No. of Data Rows" in ln for ln in out):
             raise SpiceError(f"transient failed in {self.rundir}:\n" + "".join(out[-20:]))
@@ -163,6 +159,16 @@ class Ngspice:
             pass
         self.p.wait()
         self.log.close()
+
+
+def values(lines: list[str], name: str = r"[a-z_][a-z0-9_]*") -> dict:
+    """{name: value} of ngspice's `name = value` lines (meas results, print output), names lower case."""
+    res = {}
+    for line in lines:
+        m = re.match(r"^\s*(%s)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)" % name, line.strip().lower())
+        if m:
+            res[m.group(1)] = float(m.group(2))
+    return res
 
 
 def make_deck(corner: dict, cellfile: str, ports: list[str], cell: str) -> str:
@@ -444,10 +450,7 @@ def task_leak(ctx: dict) -> dict:
             nmeas += ["meas tran %s_n%d find v(%s) at=%s" % (k, i, n, fmt_ns(a)) for i, n in enumerate(nodes)]
         got = {}
         for i in range(0, len(nmeas), 200):
-            for line in sp.cmd(nmeas[i:i + 200]):
-                m = re.match(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)", line.strip().lower())
-                if m:
-                    got[m.group(1)] = float(m.group(2))
+            got.update(values(sp.cmd(nmeas[i:i + 200])))
     finally:
         sp.close()
     out, dyn, states = {}, {}, []
@@ -473,11 +476,7 @@ def task_leak(ctx: dict) -> dict:
         lines = sp2.cmd([LEAK_OPTIONS, "op"] + prints)
     finally:
         sp2.close()
-    val = {}
-    for line in lines:
-        m = re.match(r"^\s*(v\(q\d+\)|i\(v\w+\))\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)", line.strip().lower())
-        if m:
-            val[m.group(1)] = float(m.group(2))
+    val = values(lines, r"v\(q\d+\)|i\(v\w+\)")
     for k, st in enumerate(states):
         c, d, q = st["state"]
         try:
