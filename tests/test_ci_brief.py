@@ -265,8 +265,9 @@ def test_ci_run_prints_unmet_before_the_build():
 
 
 def test_make_check_runs_every_test_module():
-    """`make -n check`: the pytest command runs the whole of tests/ (no -k, -m, --ignore or
-    --deselect), on the extracted RC netlists, after `make extract`."""
+    """`make -n check`: the pytest command runs the whole of tests/ with exactly the options listed
+    here (workers, scheduling, no cache, the slowest-test report; nothing that selects tests), on the
+    extracted RC netlists, after `make extract`."""
     env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     r = subprocess.run(["make", "-n", "--no-print-directory", "-C", str(ROOT), "check", "NPROC=1"],
                        capture_output=True, text=True, env=env)
@@ -279,8 +280,7 @@ def test_make_check_runs_every_test_module():
     assert env_sets["DETFF_NETLIST_TT"].endswith("build/cells/detff/ext/detff.rc_nom.spice")
     assert env_sets["DETFF_NETLIST_SS"].endswith("build/cells/detff/ext/detff.rc_max.spice")
     rest = args[args.index("pytest") + 1:]
-    assert [a for a in rest if not a.startswith("-") and a not in ("1", "loadfile", "no:cacheprovider")] == ["tests/"]
-    assert not {"-k", "-m", "--ignore", "--deselect", "-x"} & set(rest), rest
+    assert rest == ["-n", "1", "--dist", "loadfile", "-p", "no:cacheprovider", "--durations=20", "tests/"], rest
     assert out.index("make extract") < out.index(runs[0])
 
 
