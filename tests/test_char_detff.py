@@ -295,7 +295,7 @@ def test_cases_present():
         assert any(c.get("expect_pass") for c in mine) or gate == "verify", gate
         assert any(not c.get("expect_pass") for c in mine), gate
     # the independent bench: every entry type just past and just inside its loose bound, on both sides
-    for kind in ("delay", "transition", "setup", "hold", "qpower", "pinpower", "cap", "leak"):
+    for kind in ("delay", "transition", "setup", "hold", "qpower", "pinpower", "cap", "leak", "leakdyn"):
         for side in ("high", "low"):
             for where in ("past", "inside"):
                 assert (CASES / f"loose_{kind}_{side}_{where}.json").is_file(), (kind, side, where)

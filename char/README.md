@@ -63,7 +63,7 @@ dynamic states at 25 ns after entry in the header's order.
 - `--sims FILE` is a memo of every simulated run keyed by its full stimulus (and the netlist and
   verify.py hashes): a damaged copy re-simulates only the constraint brackets its values move.
 - Past-the-limit cases (`tests/cases/char_detff/loose_*`): every entry type (delay, transition, setup,
-  hold, Q energy, pin energy, capacitance, leakage) scaled just past the loose bound (must fail it) and
+  hold, Q energy, pin energy, capacitance, static and dynamic leakage) scaled just past the loose bound (must fail it) and
   just inside it (must fail only the tight bound), on both sides; `hold_sense_swapped_*` puts back the
   old, swapped hold senses and must fail.
 
