@@ -1,8 +1,8 @@
 """Gates of the detff characterisation (char/): Liberty at tt and ss, the independent bench, the
 comparison with the committed Liberty files, the Verilog specify block and OpenSTA.
 
-Netlists: $DETFF_NETLIST_TT / $DETFF_NETLIST_SS when set (e.g. the Magic RC extractions), else the
-schematic cells/detff/detff.spice.  Products of `make char` / `make char-verify` in build/char/<corner>/
+Netlists: $DETFF_NETLIST_TT / $DETFF_NETLIST_SS, required (tests/detff_netlists.py: `make check` sets
+them to the Magic RC extractions; unset or missing is a failure, never a switch to the schematic).  Products of `make char` / `make char-verify` in build/char/<corner>/
 are reused when they were made from the same netlist and the same characteriser / bench code (hashes in
 the Liberty header / the bench's simulation cache); otherwise they are regenerated here (about 2-3 min
 per corner for the characterisation and 3 min for the independent bench, 2 cores; CHAR_JOBS=2).
@@ -10,9 +10,8 @@ Heavy steps take a lock (build/char/pytest.lock) so pytest-xdist workers do not 
 
 The damaged cases (tests/cases/char_detff/*.json) are edits of the COMMITTED tt Liberty file (or of the
 committed detff.v); each must fail its gate for the stated reason (or pass, for the 0.9 % figures).
-The committed Liberty files must come from the netlists this run uses (schematic by default; with
-DETFF_NETLIST_* set to the RC extractions, commit `make char CHAR_NETLIST_tt=... CHAR_NETLIST_ss=...`
-products), otherwise libcompare and the undamaged control fail -- as they should.
+The committed Liberty files must come from the netlists this run uses (the RC extractions: commit
+`make char` products), otherwise libcompare and the undamaged control fail -- as they should.
 """
 from __future__ import annotations
 
@@ -29,11 +28,12 @@ from pathlib import Path
 
 import pytest
 
+from detff_netlists import netlist_for
+
 ROOT = Path(__file__).resolve().parent.parent
 CHAR = ROOT / "char"
 CASES = ROOT / "tests" / "cases" / "char_detff"
 BUILD = ROOT / "build" / "char"
-SCHEMATIC = ROOT / "cells" / "detff" / "detff.spice"
 MODEL = ROOT / "cells" / "detff" / "detff.v"
 JOBS = os.environ.get("CHAR_JOBS", "2")
 
@@ -46,11 +46,6 @@ import specify  # noqa: E402
 import verify  # noqa: E402  (the bench's reading of the Liberty definition)
 
 ENV = dict(os.environ, OMP_NUM_THREADS="1")
-
-
-def netlist_for(corner: str) -> Path:
-    env = os.environ.get(f"DETFF_NETLIST_{corner.upper()}")
-    return Path(env) if env else SCHEMATIC
 
 
 def committed(corner: str) -> Path:

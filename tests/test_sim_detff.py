@@ -20,6 +20,8 @@ from pathlib import Path
 
 import pytest
 
+from detff_netlists import netlist_for
+
 ROOT = Path(__file__).resolve().parent.parent
 SIM = ROOT / "sim"
 CASES = ROOT / "tests" / "cases"
@@ -39,21 +41,6 @@ def _load(name: str, path: Path):
 bl = _load("benchlib", SIM / "benchlib.py")           # func.py imports it by this name
 func = _load("detff_sim_func", SIM / "func.py")
 detff_cases = _load("detff_cases", CASES / "detff_cases.py")
-
-
-def netlist_for(corner: str) -> Path:
-    """The netlist named by $DETFF_NETLIST_<CORNER>; fails (never falls back) if it is unset or
-    names no file."""
-    var = f"DETFF_NETLIST_{corner.upper()}"
-    val = os.environ.get(var, "")
-    if not val:
-        pytest.fail(f"{var} is not set: the detff benches need the extracted netlist "
-                    f"(make check sets it to build/cells/detff/ext/detff.rc_*.spice after `make extract`)",
-                    pytrace=False)
-    p = Path(val)
-    if not p.is_file():
-        pytest.fail(f"{var}={val}: no such file (run `make extract`)", pytrace=False)
-    return p
 
 
 @functools.lru_cache(maxsize=None)

@@ -1,0 +1,24 @@
+"""Shared by tests/test_sim_detff.py and tests/test_char_detff.py: the detff netlist a corner's gates
+run on.  `make check` sets $DETFF_NETLIST_TT / $DETFF_NETLIST_SS to the Magic-extracted RC netlists
+(build/cells/detff/ext/detff.rc_{nom,max}.spice, after `make extract`).  An unset variable or a
+missing file fails the test; there is no fallback to the schematic (to run on the schematic, name
+it: DETFF_NETLIST_TT=cells/detff/detff.spice)."""
+import os
+from pathlib import Path
+
+import pytest
+
+
+def netlist_for(corner: str) -> Path:
+    """The netlist named by $DETFF_NETLIST_<CORNER>; fails (never falls back) if it is unset or
+    names no file."""
+    var = f"DETFF_NETLIST_{corner.upper()}"
+    val = os.environ.get(var, "")
+    if not val:
+        pytest.fail(f"{var} is not set: the detff gates need the extracted netlist "
+                    f"(make check sets it to build/cells/detff/ext/detff.rc_*.spice after `make extract`)",
+                    pytrace=False)
+    p = Path(val)
+    if not p.is_file():
+        pytest.fail(f"{var}={val}: no such file (run `make extract`)", pytrace=False)
+    return p

@@ -17,8 +17,8 @@ ss = `...rc_max.spice` (port order read from the `.subckt` line), the ones `make
 through DETFF_NETLIST_TT / DETFF_NETLIST_SS; the committed `cells/detff/detff__{tt,ss}.lib` are therefore
 post-layout. Schematic: `make char CHAR_NETLIST_tt=cells/detff/detff.spice CHAR_NETLIST_ss=cells/detff/detff.spice`.
 Gate: `tests/test_char_detff.py` (reuses the products of `make char` / `make char-verify` when their
-netlist and code hashes match, else regenerates them; without DETFF_NETLIST_* it uses the schematic, and
-then libcompare against the post-layout committed files fails, as it should).
+netlist and code hashes match, else regenerates them; DETFF_NETLIST_* must name existing netlists: unset
+or missing is a failure, never a switch to the schematic).
 
 ## Tables and definitions (also in each Liberty header)
 - Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section tt / ss; corners from
