@@ -260,13 +260,53 @@ void width(std::vector<std::string>& out, const Region& g, const tech::Rule& rul
   report(out, rule, layer, g - g.opened(rule.v / 2 - 1));
 }
 
-void space(std::vector<std::string>& out, const Region& g, const tech::Rule& rule, const char* layer) {
-  report(out, rule, layer, g.closed(rule.v / 2 - 1) - g);
+// Corner-to-corner pairs of a and b (rectangles of merged regions) closer than rule.v, measured as
+// the decks measure it, Euclidean. Pairs whose x or y ranges overlap face each other and are the
+// orthogonal checks' business. A pair counts only when the box between the two corners holds no
+// shape of `between`: otherwise a nearer edge stands between them and its own pair is checked.
+// Within one layer (`same`), touching rectangles are parts of one shape.
+Region corners(const Region& a, const Region& b, const Region& between, const tech::Rule& rule, bool same) {
+  const std::vector<Rect> ra = a.rects(), rb = same ? ra : b.rects();
+  const long long lim = static_cast<long long>(rule.v) * rule.v;
+  Region bad;
+  for (const Rect& p : ra) {
+    for (const Rect& q : rb) {
+      if (p.x1 + rule.v <= q.x0 || q.x1 + rule.v <= p.x0) continue;
+      if (p.y1 + rule.v <= q.y0 || q.y1 + rule.v <= p.y0) continue;
+      const bool x_overlap = p.x0 < q.x1 && q.x0 < p.x1, y_overlap = p.y0 < q.y1 && q.y0 < p.y1;
+      if (x_overlap || y_overlap) continue;
+      const long long d2 = geom::dist2(p, q);
+      if (d2 >= lim || (same && d2 == 0)) continue;
+      if (d2 == 0) {  // two layers' shapes meeting at a corner point
+        bad.add(Rect{std::max(p.x0, q.x0) - 1, std::max(p.y0, q.y0) - 1, std::max(p.x0, q.x0) + 1,
+                     std::max(p.y0, q.y0) + 1});
+        continue;
+      }
+      // the box between the facing corners; where it has no width or height (corners in line), one
+      // nm either side of that line
+      Rect box{std::min(p.x1, q.x1), std::min(p.y1, q.y1), std::max(p.x0, q.x0), std::max(p.y0, q.y0)};
+      if (box.x1 == box.x0) box = box.grown(1, 0);
+      if (box.y1 == box.y0) box = box.grown(0, 1);
+      if (!(between & Region().add(box)).empty()) continue;
+      bad.add(box);
+    }
+  }
+  return bad;
 }
 
-// b must lie at least d from a (square halo)
+// Spacing within a layer: facing edges (and notches) by closing along one axis at a time, corners
+// by Euclidean distance, as Magic and the KLayout deck measure them.
+void space(std::vector<std::string>& out, const Region& g, const tech::Rule& rule, const char* layer) {
+  const Coord h = rule.v / 2 - 1;
+  Region facing = (g.sized(h, 0).sized(-h, 0) - g) | (g.sized(0, h).sized(0, -h) - g);
+  report(out, rule, layer, facing | corners(g, g, g, rule, true));
+}
+
+// b must lie at least rule.v from a: facing edges along each axis, corners Euclidean.
 void apart(std::vector<std::string>& out, const Region& a, const Region& b, const tech::Rule& rule, const char* what) {
-  report(out, rule, what, a.sized(rule.v - 1) & b);
+  const Coord d = rule.v - 1;
+  Region facing = (a.sized(d, 0) & b) | (a.sized(0, d) & b);
+  report(out, rule, what, facing | corners(a, b, a | b, rule, false));
 }
 
 // a must enclose b by d

@@ -81,8 +81,9 @@ class Builder {
   std::vector<Rect> pdiff_;  // drawn p diffusion, for the implant
 };
 
-// Self-checks of widths, spacings and enclosures on a finished cell (square-halo spacing, as Magic
-// treats corners). Returns one line per violation, empty when clean.
+// Self-checks of widths, spacings and enclosures on a finished cell. A spacing is measured as both
+// sign-off decks measure it: edge to edge where two shapes face each other, Euclidean from corner to
+// corner. Returns one line per violation, naming the kit rule id; empty when clean.
 std::vector<std::string> self_check(const Cell& c);
 
 }  // namespace slf::cells

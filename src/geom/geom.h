@@ -50,8 +50,11 @@ struct Rect {
   std::string str() const;
 };
 
-// Chebyshev (square) distance between two rectangles: 0 when they touch or overlap. This is the
-// conservative measure the self-checks use (Magic checks corners with square halos).
+// Chebyshev (square) distance between two rectangles: 0 when they touch or overlap.
 Coord gap(const Rect& a, const Rect& b);
+
+// Squared Euclidean distance between two rectangles (nm^2): 0 when they touch or overlap. Corner to
+// corner this is how both sign-off decks measure a spacing rule.
+long long dist2(const Rect& a, const Rect& b);
 
 }  // namespace slf::geom

@@ -13,6 +13,12 @@ std::string Rect::str() const {
   return s.str();
 }
 
+long long dist2(const Rect& a, const Rect& b) {
+  long long dx = std::max<Coord>(0, std::max(a.x0 - b.x1, b.x0 - a.x1));
+  long long dy = std::max<Coord>(0, std::max(a.y0 - b.y1, b.y0 - a.y1));
+  return dx * dx + dy * dy;
+}
+
 Coord gap(const Rect& a, const Rect& b) {
   Coord dx = std::max<Coord>(0, std::max(a.x0 - b.x1, b.x0 - a.x1));
   Coord dy = std::max<Coord>(0, std::max(a.y0 - b.y1, b.y0 - a.y1));
@@ -65,11 +71,16 @@ Region Region::operator-(const Region& o) const {
   return out;
 }
 
-Region Region::sized(Coord d) const {
+Region Region::sized(Coord d) const { return sized(d, d); }
+
+Region Region::sized(Coord dx, Coord dy) const {
   Region out(*this);
   out.impl_->set.clean();
-  if (d > 0) out.impl_->set.bloat(d, d, d, d);
-  if (d < 0) out.impl_->set.shrink(-d, -d, -d, -d);
+  // Grow before shrinking, so that a mixed sign sizes each axis on its own.
+  Coord gx = std::max<Coord>(dx, 0), gy = std::max<Coord>(dy, 0);
+  if (gx || gy) out.impl_->set.bloat(gx, gx, gy, gy);
+  Coord sx = std::max<Coord>(-dx, 0), sy = std::max<Coord>(-dy, 0);
+  if (sx || sy) out.impl_->set.shrink(sx, sx, sy, sy);
   out.impl_->set.clean();
   return out;
 }

@@ -28,6 +28,8 @@ class Region {
 
   // Every edge moved outward by d (d < 0 moves inward).
   Region sized(Coord d) const;
+  // Left and right edges moved by dx, bottom and top edges by dy (outward when positive).
+  Region sized(Coord dx, Coord dy) const;
   // Morphological closing: gaps and notches narrower than 2*d are filled.
   Region closed(Coord d) const { return sized(d).sized(-d); }
   // Morphological opening: parts narrower than 2*d vanish (used by the width self-check).

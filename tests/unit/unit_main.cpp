@@ -1,7 +1,9 @@
 // Unit tests of the geometry core and writers (run by tests/test_geom.py). Prints "N passed, N failed".
 #include <cstdio>
+#include <fstream>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include "cells/library.h"
 #include "cells/row.h"
@@ -22,8 +24,64 @@ static int passed = 0, failed = 0;
     }                                                                  \
   } while (0)
 
-int main() {
-  using geom::Rect;
+namespace {
+
+using geom::Rect;
+
+// Spacing measured corner to corner: two shapes offset diagonally by g on each axis, so that their
+// nearest corners lie g * sqrt(2) apart. One case per rule sits just inside (the square-halo measure
+// this self-check used before would have flagged it) and one just past, in nm.
+struct CornerCase {
+  const char* name;
+  const char* rule;  // kit rule id the self-check must name when it fails
+  int g;             // offset on each axis
+};
+const CornerCase kCorner[] = {
+    {"corner_li_120", "li.3", 120},        // 169.7 < 170: fails
+    {"corner_li_125", "li.3", 125},        // 176.8: passes
+    {"corner_poly_145", "poly.2", 145},    // 205.1 < 210: fails
+    {"corner_poly_150", "poly.2", 150},    // 212.1: passes
+    {"corner_nwell_240", "difftap.9", 240},  // n+ diffusion to nwell, 339.4 < 340: fails
+    {"corner_nwell_245", "difftap.9", 245},  // 346.5: passes
+};
+
+cell::Cell corner_cell(const CornerCase& k) {
+  cell::Cell c(k.name, 4000, 4000);
+  const std::string rule = k.rule;
+  if (rule == "li.3" || rule == "poly.2") {
+    const tech::Layer l = rule == "li.3" ? tech::Layer::li1 : tech::Layer::poly;
+    c.add(l, Rect{1000, 1000, 1300, 1300});
+    c.add(l, Rect{1300 + k.g, 1300 + k.g, 1600 + k.g, 1600 + k.g});
+  } else {  // an n+ diffusion (with its implant) below and left of an nwell square
+    c.add(tech::Layer::diff, Rect{1000, 1000, 1300, 1300});
+    c.add(tech::Layer::nsdm, Rect{875, 875, 1425, 1425});
+    c.add(tech::Layer::nwell, Rect{1300 + k.g, 1300 + k.g, 2200 + k.g, 2200 + k.g});
+  }
+  return c;
+}
+
+// slf_unit --corner-cases DIR: writes DIR/<case>.gds and prints "<case> <rule> <violations>" per case
+// for tests/test_selfcheck_corners.py, which runs both decks on the same files.
+int corner_cases(const std::string& dir) {
+  for (const CornerCase& k : kCorner) {
+    cell::Cell c = corner_cell(k);
+    std::ofstream f(dir + "/" + k.name + ".gds", std::ios::binary);
+    gds::write(f, k.name, {&c});
+    if (!f) {
+      std::fprintf(stderr, "cannot write %s/%s.gds\n", dir.c_str(), k.name);
+      return 2;
+    }
+    int n = 0;
+    for (const std::string& v : cells::self_check(c)) n += v.rfind(std::string(k.rule) + " ", 0) == 0;
+    std::printf("%s %s %zu %d\n", k.name, k.rule, cells::self_check(c).size(), n);
+  }
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc == 3 && std::string(argv[1]) == "--corner-cases") return corner_cases(argv[2]);
   using geom::Region;
   // Region merge, Booleans and sizing.
   Region a;
@@ -44,6 +102,27 @@ int main() {
   g2.add(Rect{0, 0, 100, 100}).add(Rect{122, 0, 222, 100});
   CHECK(g2.closed(10).area() == 20000);
   CHECK(geom::gap(Rect{0, 0, 10, 10}, Rect{20, 25, 30, 30}) == 15);
+  CHECK(geom::dist2(Rect{0, 0, 10, 10}, Rect{13, 14, 30, 30}) == 25);
+  CHECK(geom::dist2(Rect{0, 0, 10, 10}, Rect{5, 5, 30, 30}) == 0);
+  CHECK(Region().add(Rect{0, 0, 10, 10}).sized(5, 0).bbox() == (Rect{-5, 0, 15, 10}));
+  CHECK(Region().add(Rect{0, 0, 10, 10}).sized(-2, 3).bbox() == (Rect{2, -3, 8, 13}));
+  // Self-check spacing at corners is Euclidean: each case fails exactly when its diagonal is short,
+  // and every violation names the case's rule.
+  for (const CornerCase& k : kCorner) {
+    const std::vector<std::string> v = cells::self_check(corner_cell(k));
+    const double d = k.g * 1.4142135623730951;
+    const int limit = std::string(k.rule) == "li.3" ? 170 : std::string(k.rule) == "poly.2" ? 210 : 340;
+    CHECK(v.empty() == (d >= limit));
+    for (const std::string& l : v) CHECK(l.rfind(std::string(k.rule) + " ", 0) == 0);
+  }
+  // Facing edges are still measured edge to edge, and a corner-touch between layers counts.
+  {
+    cell::Cell c("facing", 4000, 4000);
+    c.add(tech::Layer::li1, Rect{1000, 1000, 1300, 1300});
+    c.add(tech::Layer::li1, Rect{1465, 1200, 1765, 1500});  // 165 apart, y ranges overlap by 100
+    const std::vector<std::string> v = cells::self_check(c);
+    CHECK(v.size() == 1 && v[0].rfind("li.3 ", 0) == 0);
+  }
   // GDS real8: 1e-3 and 1e-9 as the stream format stores them
   CHECK(gds::encode_real8(1.0) == 0x4110000000000000ULL);
   CHECK(gds::encode_real8(1e-3) == 0x3E4189374BC6A7F0ULL);
