@@ -48,7 +48,7 @@ PNR_PR_CORNER := tt
 
 # what each step writes; removed before the step runs
 PNR_OUT_PNR     = $(addprefix $(PNR_DIR)/,pnr.ok block.odb block.def block.v block_pg.v block_sta.v \
-                    route_drc.rpt antenna.rpt pnr_verdict.txt runtimes_pnr.txt pnr.log)
+                    route_drc.rpt antenna.rpt pin_access.txt pnr_verdict.txt runtimes_pnr.txt pnr.log)
 PNR_OUT_TAPS    = $(addprefix $(PNR_DIR)/,taps.ok taps_verdict.txt check_taps.log)
 PNR_OUT_SIGNOFF = $(addprefix $(PNR_DIR)/,signoff.ok signoff_verdict.json merge_verdict.txt block.gds \
                     runtimes_signoff.txt signoff.log signoff)

@@ -85,10 +85,11 @@ def test_kit_sizes_in_every_document():
 @pytest.mark.parametrize("old,new,reason", [
     ("is\n  7.36 x 2.72 um = 20.02 um2", "is\n  8.28 x 2.72 um = 22.5 um2", "kit LEF SIZE 7.36 BY 2.72"),
     ("7.36 x 2.72 um = 20.02 um2", "7.36 x 2.72 um = 20.03 um2", "kit LEF area 20.0192"),
-    ("takes **1.37x**", "takes **1.36x**", "ratio stated 1.36x"),
-    ("takes **1.37x**", "takes **1.38x**", "ratio stated 1.38x"),
-    ("= **27.37 um2**", "= **27.38 um2**", "detff stated 25 sites"),
-    ("25 sites, 27.37 um2", "25 sites, 27.47 um2", "an area of 27.47 um2"),
+    ("takes **0.875x**", "takes **0.874x**", "ratio stated 0.874x"),
+    ("takes **0.875x**", "takes **0.876x**", "ratio stated 0.876x"),
+    ("= **17.52 um2**", "= **17.53 um2**", "detff stated 16 sites"),
+    ("16 sites, 17.52 um2", "16 sites, 17.62 um2", "an area of 17.62 um2"),
+    ("16 sites, 7.36 um x", "15 sites, 7.36 um x", "detff stated 15 sites"),
 ])
 def test_damaged_readme_fails(old, new, reason):
     errors = readme_errors(replace_once(README.read_text(), old, new), kit_lef().read_text())

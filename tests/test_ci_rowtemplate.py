@@ -78,11 +78,11 @@ def test_cell_lef_follows_row_template(cell):
 
 
 @pytest.mark.parametrize("old,new,reason", [
-    ("LAYER li1 ;\n        RECT 5.055", "LAYER met1 ;\n        RECT 5.055", "signal pin D of detff on ['met1']"),
-    ("RECT 0.000 2.140 11.500 2.620", "RECT 0.000 2.140 11.500 2.610", "VPWR rail of detff"),
+    ("LAYER li1 ;\n        RECT 1.020", "LAYER met1 ;\n        RECT 1.020", "signal pin D of detff on ['met1']"),
+    ("RECT 0.000 2.140 7.360 2.620", "RECT 0.000 2.140 7.360 2.610", "VPWR rail of detff"),
     ("  SITE slf_site ;\n", "", "SITE None"),
-    ("SIZE 11.500 BY 2.380", "SIZE 11.500 BY 2.720", "height 2.72"),
-    ("SIZE 11.500 BY 2.380", "SIZE 11.400 BY 2.380", "not a whole number"),
+    ("SIZE 7.360 BY 2.380", "SIZE 7.360 BY 2.720", "height 2.72"),
+    ("SIZE 7.360 BY 2.380", "SIZE 7.260 BY 2.380", "not a whole number"),
 ])
 def test_damaged_lef_fails(old, new, reason):
     errors = cell_lef_errors(replace_once((ROOT / "cells" / "detff" / "detff.lef").read_text(), old, new), "detff")

@@ -52,6 +52,21 @@ def test_route_finished_without_router_drc(run):
     assert not unrouted, f"nets without routing: {unrouted}"
 
 
+def test_every_pin_has_an_access_point(run):
+    """The detailed router found an access point for every signal pin of every instance of our cells
+    (pin_access.txt, written by flow/pnr/pnr.tcl from the routed database): D, CLK and Q of each of the
+    16 flip-flops, on li1, in either row orientation."""
+    rows = [ln.split() for ln in need(run / "pin_access.txt").read_text().splitlines()
+            if ln.strip() and not ln.startswith("#")]
+    pins = {}
+    for inst, master, orient, pin, n, x, y, layer in rows:
+        assert int(n) >= 1 and layer == "li1", f"{inst}/{pin} ({master}, {orient}): {n} access points on {layer}"
+        pins.setdefault((inst, master), set()).add(pin)
+    flops = {k: v for k, v in pins.items() if k[1] == "detff"}
+    assert len(flops) == 16 and all(v == {"D", "CLK", "Q"} for v in flops.values()), pins
+    assert {r[2] for r in rows if r[1] == "detff"} >= {"R0", "MX"}, "only one row orientation was placed"
+
+
 # -------------------------------------------------------------------------------------- sign-off
 def _signoff(run, mk=None):
     return json.loads(need(run / "signoff_verdict.json", mk).read_text())

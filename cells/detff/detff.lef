@@ -6,7 +6,7 @@ MACRO detff
   CLASS CORE ;
   FOREIGN detff ;
   ORIGIN 0.000 0.000 ;
-  SIZE 11.500 BY 2.380 ;
+  SIZE 7.360 BY 2.380 ;
   SYMMETRY X Y ;
   SITE slf_site ;
   PIN CLK
@@ -14,7 +14,7 @@ MACRO detff
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.675 0.425 0.845 1.955 ;
+        RECT 5.650 0.765 5.820 1.970 ;
     END
   END CLK
   PIN D
@@ -22,7 +22,7 @@ MACRO detff
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.055 0.310 5.225 2.050 ;
+        RECT 1.020 0.310 1.190 2.070 ;
     END
   END D
   PIN Q
@@ -30,7 +30,8 @@ MACRO detff
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.055 0.310 2.225 2.065 ;
+        RECT 3.275 0.310 3.445 2.065 ;
+        RECT 1.790 1.770 3.360 1.940 ;
     END
   END Q
   PIN VGND
@@ -39,7 +40,7 @@ MACRO detff
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 11.500 0.240 ;
+        RECT 0.000 -0.240 7.360 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -48,7 +49,7 @@ MACRO detff
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.140 11.500 2.620 ;
+        RECT 0.000 2.140 7.360 2.620 ;
     END
   END VPWR
   PIN VPB
@@ -56,7 +57,7 @@ MACRO detff
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 5.665 1.970 5.835 2.140 ;
+        RECT 3.595 1.970 3.765 2.140 ;
     END
   END VPB
   PIN VNB
@@ -64,75 +65,75 @@ MACRO detff
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 5.665 0.240 5.835 0.410 ;
+        RECT 3.595 0.240 3.765 0.410 ;
     END
   END VNB
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 11.500 0.085 ;
-      RECT 1.135 0.085 1.305 0.640 ;
-      RECT 6.835 0.085 7.005 0.705 ;
-      RECT 11.115 0.085 11.285 0.705 ;
-      RECT 0.215 0.310 0.385 2.070 ;
-      RECT 3.835 0.310 4.005 2.050 ;
-      RECT 6.275 0.310 6.445 0.975 ;
-      RECT 7.755 0.310 7.925 2.050 ;
-      RECT 8.975 0.310 9.145 2.050 ;
-      RECT 10.195 0.310 10.365 2.050 ;
-      RECT 4.175 0.425 4.345 1.095 ;
-      RECT 5.935 0.425 6.105 1.455 ;
-      RECT 8.095 0.425 8.265 1.095 ;
-      RECT 9.855 0.425 10.025 1.455 ;
-      RECT 2.945 0.765 3.115 1.095 ;
-      RECT 4.715 0.765 4.885 1.455 ;
-      RECT 5.395 0.765 5.565 1.095 ;
-      RECT 8.635 0.765 8.805 1.455 ;
-      RECT 9.315 0.765 9.485 1.095 ;
-      RECT 1.595 0.895 1.765 1.615 ;
-      RECT 7.295 0.895 7.465 0.975 ;
-      RECT 10.655 0.895 10.825 1.275 ;
-      RECT 6.275 0.975 7.465 1.145 ;
-      RECT 6.275 1.145 6.445 2.050 ;
-      RECT 7.295 1.145 7.465 1.225 ;
-      RECT 6.835 1.395 7.005 2.295 ;
-      RECT 11.115 1.675 11.285 2.295 ;
-      RECT 1.135 1.740 1.305 2.295 ;
-      RECT 0.000 2.295 11.500 2.465 ;
+      RECT 0.000 -0.085 7.360 0.085 ;
+      RECT 3.765 0.085 3.935 0.705 ;
+      RECT 6.520 0.085 6.690 0.640 ;
+      RECT 0.175 0.310 0.345 0.640 ;
+      RECT 1.450 0.310 1.620 2.070 ;
+      RECT 4.250 0.310 4.420 2.070 ;
+      RECT 4.930 0.310 5.100 2.070 ;
+      RECT 6.030 0.310 6.200 2.070 ;
+      RECT 7.005 0.310 7.175 0.440 ;
+      RECT 0.575 0.410 0.745 0.845 ;
+      RECT 1.790 0.410 1.960 1.330 ;
+      RECT 5.270 0.410 5.440 1.570 ;
+      RECT 7.005 0.440 7.260 0.610 ;
+      RECT 7.005 0.610 7.175 0.640 ;
+      RECT 0.220 0.845 0.745 1.015 ;
+      RECT 3.910 0.895 4.080 1.230 ;
+      RECT 6.370 0.895 6.540 1.225 ;
+      RECT 2.830 1.000 3.000 1.585 ;
+      RECT 4.590 1.110 4.760 1.970 ;
+      RECT 0.680 1.240 0.850 1.570 ;
+      RECT 6.720 1.320 7.140 1.490 ;
+      RECT 3.765 1.675 3.935 2.295 ;
+      RECT 0.175 1.740 0.345 2.070 ;
+      RECT 6.520 1.740 6.690 2.295 ;
+      RECT 7.005 1.740 7.175 1.770 ;
+      RECT 7.005 1.770 7.260 1.940 ;
+      RECT 7.005 1.940 7.175 2.070 ;
+      RECT 0.000 2.295 7.360 2.465 ;
     LAYER met1 ;
-      RECT 0.615 0.395 0.905 0.440 ;
-      RECT 4.115 0.395 4.405 0.440 ;
-      RECT 5.875 0.395 6.165 0.440 ;
-      RECT 8.035 0.395 8.325 0.440 ;
-      RECT 9.795 0.395 10.085 0.440 ;
-      RECT 0.615 0.440 10.085 0.580 ;
-      RECT 0.615 0.580 0.905 0.625 ;
-      RECT 4.115 0.580 4.405 0.625 ;
-      RECT 5.875 0.580 6.165 0.625 ;
-      RECT 8.035 0.580 8.325 0.625 ;
-      RECT 9.795 0.580 10.085 0.625 ;
-      RECT 0.155 0.735 0.445 0.780 ;
-      RECT 2.885 0.735 3.175 0.780 ;
-      RECT 4.655 0.735 4.945 0.780 ;
-      RECT 5.335 0.735 5.625 0.780 ;
-      RECT 8.575 0.735 8.865 0.780 ;
-      RECT 9.255 0.735 9.545 0.780 ;
-      RECT 0.155 0.780 9.545 0.920 ;
-      RECT 0.155 0.920 0.445 0.965 ;
-      RECT 2.885 0.920 3.175 0.965 ;
-      RECT 4.655 0.920 4.945 0.965 ;
-      RECT 5.335 0.920 5.625 0.965 ;
-      RECT 8.575 0.920 8.865 0.965 ;
-      RECT 9.255 0.920 9.545 0.965 ;
-      RECT 3.775 1.075 4.065 1.120 ;
-      RECT 10.595 1.075 10.885 1.120 ;
-      RECT 3.775 1.120 10.885 1.260 ;
-      RECT 3.775 1.260 4.065 1.305 ;
-      RECT 10.595 1.260 10.885 1.305 ;
-      RECT 1.535 1.415 1.825 1.460 ;
-      RECT 8.915 1.415 9.205 1.460 ;
-      RECT 1.535 1.460 9.205 1.600 ;
-      RECT 1.535 1.600 1.825 1.645 ;
-      RECT 8.915 1.600 9.205 1.645 ;
+      RECT 0.145 0.380 0.375 0.750 ;
+      RECT 0.515 0.380 0.805 0.425 ;
+      RECT 1.730 0.380 2.020 0.425 ;
+      RECT 5.210 0.380 5.500 0.425 ;
+      RECT 7.060 0.380 7.290 0.425 ;
+      RECT 0.515 0.425 7.290 0.565 ;
+      RECT 0.515 0.565 0.805 0.610 ;
+      RECT 1.730 0.565 2.020 0.610 ;
+      RECT 5.210 0.565 5.500 0.610 ;
+      RECT 7.060 0.565 7.290 2.000 ;
+      RECT 0.145 0.750 6.525 0.865 ;
+      RECT 0.145 0.865 6.600 0.890 ;
+      RECT 0.145 0.890 0.375 2.000 ;
+      RECT 6.310 0.890 6.600 1.095 ;
+      RECT 1.390 1.030 1.680 1.075 ;
+      RECT 3.850 1.030 4.140 1.075 ;
+      RECT 1.390 1.075 4.140 1.215 ;
+      RECT 1.390 1.215 1.680 1.260 ;
+      RECT 3.850 1.215 4.140 1.260 ;
+      RECT 6.690 1.260 6.920 1.550 ;
+      RECT 0.620 1.355 0.910 1.400 ;
+      RECT 2.800 1.355 3.030 1.430 ;
+      RECT 4.900 1.355 5.130 1.430 ;
+      RECT 0.620 1.400 2.660 1.540 ;
+      RECT 2.800 1.430 5.130 1.570 ;
+      RECT 0.620 1.540 0.910 1.585 ;
+      RECT 2.520 1.540 2.660 1.815 ;
+      RECT 6.735 1.550 6.875 1.815 ;
+      RECT 2.800 1.570 3.030 1.645 ;
+      RECT 4.900 1.570 5.130 1.645 ;
+      RECT 4.530 1.770 4.820 1.815 ;
+      RECT 5.590 1.770 5.880 1.815 ;
+      RECT 2.520 1.815 6.875 1.955 ;
+      RECT 4.530 1.955 4.820 2.000 ;
+      RECT 5.590 1.955 5.880 2.000 ;
   END
 END detff
 

@@ -13,22 +13,22 @@ XMCKN CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMCKP CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * TG1: D -> A, transparent while CLK high
 XMTG1N A CLK D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMTG1P A CLKB D VPB sky130_fd_pr__pfet_01v8 w=0.46 l=0.15
+XMTG1P A CLKB D VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * INV1: A -> B (balanced n/p: resolves the degraded '1' NM1 passes, drives C through TG2)
 XMI1N B A VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 XMI1P B A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 * TG2: B -> C, transparent while CLK low
 XMTG2N C CLKB B VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMTG2P C CLK B VPB sky130_fd_pr__pfet_01v8 w=0.46 l=0.15
+XMTG2P C CLK B VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * TG3: D -> E, transparent while CLK low
 XMTG3N E CLKB D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMTG3P E CLK D VPB sky130_fd_pr__pfet_01v8 w=0.46 l=0.15
+XMTG3P E CLK D VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * INV2: E -> F
 XMI2N F E VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 XMI2P F E VPWR VPB sky130_fd_pr__pfet_01v8 w=0.765 l=0.15
 * TG4: F -> C, transparent while CLK high
 XMTG4N C CLK F VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMTG4P C CLKB F VPB sky130_fd_pr__pfet_01v8 w=0.46 l=0.15
+XMTG4P C CLKB F VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * INV3: C -> Q (output driver)
 XMI3N Q C VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 XMI3P Q C VPWR VPB sky130_fd_pr__pfet_01v8 w=0.765 l=0.15

@@ -23,7 +23,7 @@ slf_require_env {SLF_OUT SLF_SPEC_TCL SLF_TECH_LEF SLF_SITE_LEF SLF_CELL_LEFS SL
 source $::env(SLF_SPEC_TCL)
 set out $::env(SLF_OUT)
 file mkdir $out
-file delete -force $out/pnr_verdict.txt $out/route_drc.rpt
+file delete -force $out/pnr_verdict.txt $out/route_drc.rpt $out/pin_access.txt
 slf_runtime_reset $out/runtimes_pnr.txt
 set_thread_count [slf_env SLF_THREADS 2]
 
@@ -139,6 +139,38 @@ slf_step groute {
 }
 slf_step droute {
   detailed_route -output_drc $out/route_drc.rpt -or_seed 42 -verbose 1 -droute_end_iter 64
+}
+
+# pin access: the detailed router's preferred access point of every signal pin of every instance of
+# our cells, in the cell's own frame (um from the cell origin, the placed orientation undone: the
+# router reports it relative to the placed origin) -> pin_access.txt
+slf_step pin_access {
+  set fh [open $out/pin_access.txt w]
+  puts $fh "# instance master orient pin access_points x_um y_um layer (preferred point, cell frame)"
+  set dbu [$block getDbUnitsPerMicron]
+  foreach inst [$block getInsts] {
+    set m [$inst getMaster]
+    set mw [$m getWidth]
+    set mh [$m getHeight]
+    set o [$inst getOrient]
+    foreach it [$inst getITerms] {
+      set mt [$it getMTerm]
+      if {[$mt getSigType] ne "SIGNAL"} continue
+      set aps [$it getPrefAccessPoints]
+      if {[llength $aps] == 0} {
+        puts $fh "[$inst getName] [$m getName] [$inst getOrient] [$mt getName] 0 - - -"
+        continue
+      }
+      foreach ap $aps {
+        lassign [$ap getPoint] x y
+        if {$o eq "MX" || $o eq "R180"} { set y [expr {$mh - $y}] }
+        if {$o eq "MY" || $o eq "R180"} { set x [expr {$mw - $x}] }
+        puts $fh [format "%s %s %s %s %d %.3f %.3f %s" [$inst getName] [$m getName] [$inst getOrient] \
+          [$mt getName] [llength $aps] [expr {double($x) / $dbu}] [expr {double($y) / $dbu}] [[$ap getLayer] getName]]
+      }
+    }
+  }
+  close $fh
 }
 
 # antenna: reported, not repaired (no diode cell in our library); the count goes to the verdict

@@ -17,27 +17,29 @@ struct Row {
   Coord height;       // tracks * track_pitch = 2380
   Coord site;         // 460
   Coord rail_width;   // 480
-  Coord lane_pitch;   // 460: contact-lane to gate-lane distance (one site)
   Coord wn_max;       // 550: widest nfet of a shared-gate column
   Coord wp_max;       // 840: widest pfet of a shared-gate column
-  Coord wn_split;     // 420: nfet of a split-gate (transmission-gate) column
-  Coord wp_split;     // widest pfet of a split-gate column
+  Coord w_min;        // 420: narrowest device (nfet_min_w_sc; the pfet model's smallest bin)
 
   // Derived from the rules.
   Coord ndiff_bottom;  // 235: half the poly spacing + poly end cap, so mirrored rows' gates clear
   Coord pdiff_top;     // height - ndiff_bottom
   Coord nwell_bottom;  // ndiff top (widest nfet) + difftap.9
   Coord nsdm_top;      // ndiff top (widest nfet) + nsd.5a
-  Coord psdm_bottom;   // pdiff bottom of a split column - psd.5a (wider pfets extend it locally)
-  Coord npad_y;        // centre of a split column's nfet gate contact
-  Coord ppad_y;        // centre of a split column's pfet gate contact
-  Coord pad_offset;    // a split column's two gate contacts sit this far left and right of the gate
-  Coord split_lane;    // distance from a split gate to its contact lanes (pad li clear of lane li)
+  Coord psdm_bottom;   // pdiff bottom of the narrowest pfet - psd.5a (wider pfets extend it locally)
   Coord li_edge;       // internal li1 stays this far from the top and bottom edges (li rail + li.3)
   Coord track_y(int k) const { return track_pitch / 2 + k * track_pitch; }  // met1 track k (0 = VGND)
+
+  // Lowest centre of a gate contact above an nfet of width wn (licon.14 to the n diffusion), and
+  // highest below a pfet of width wp (licon.9 + psd.5a to the p diffusion).
+  Coord pad_above_n(Coord wn) const;
+  Coord pad_below_p(Coord wp) const;
+  // Contact lane centre to gate centre, for a gate of length l (licon.11 beside the lane's licons).
+  Coord lane_to_gate(Coord l) const;
+  // Centre-to-centre distance of two li1 columns of minimum width (li.1 + li.3).
+  Coord li_pitch() const;
 };
 
 const Row& row();
-
 
 }  // namespace slf::cells

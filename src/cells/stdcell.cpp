@@ -17,7 +17,9 @@ std::vector<Lane> Builder::strip(const std::vector<Coord>& lanes, const std::vec
   if (lanes.size() != gates.size() + 1) throw std::logic_error("strip: lanes must be gates + 1");
   const Row& w = row();
   const Coord lc = half(R().licon_size.v);
-  const Coord end_ext = lc + R().diff_encl_licon_dir.v;  // diffusion beyond a lane's licon column
+  // Diffusion beyond a lane's licon column along the strip: licon.5a; licon.5c's longer enclosure
+  // holds across the strip, where every device (>= 0.42 um) leaves (w - licon) / 2 >= 0.06 um.
+  const Coord end_ext = lc + R().diff_encl_licon.v;
   std::vector<Lane> out(lanes.size());
   for (std::size_t k = 0; k < lanes.size(); ++k) out[k].x = lanes[k];
 
@@ -33,10 +35,11 @@ std::vector<Lane> Builder::strip(const std::vector<Coord>& lanes, const std::vec
       if (wi == 0) continue;
       Coord left = lanes[i] - end_ext, right = lanes[i + 1] + end_ext;
       // A wider device stops R().diff_ext_gate beyond its gate where the lane's other device is narrower.
+      const Coord gx = side.n ? g.x : g.px();
       if (i > 0 && gates[i - 1].*side.width > 0 && gates[i - 1].*side.width < wi)
-        left = g.x - half(g.l) - R().diff_ext_gate.v;
+        left = gx - half(g.l) - R().diff_ext_gate.v;
       if (i + 1 < gates.size() && gates[i + 1].*side.width > 0 && gates[i + 1].*side.width < wi)
-        right = g.x + half(g.l) + R().diff_ext_gate.v;
+        right = gx + half(g.l) + R().diff_ext_gate.v;
       Rect r = side.n ? Rect{left, w.ndiff_bottom, right, w.ndiff_bottom + wi}
                       : Rect{left, w.pdiff_top - wi, right, w.pdiff_top};
       rects[i] = r;
@@ -82,53 +85,34 @@ std::vector<Lane> Builder::strip(const std::vector<Coord>& lanes, const std::vec
   for (const GateCol& g : gates) {
     Coord x0 = g.x - half(g.l), x1 = g.x + half(g.l);
     Coord nb = w.ndiff_bottom - R().poly_endcap.v, pt = w.pdiff_top + R().poly_endcap.v;
-    if (g.wn > 0 && g.wp > 0 && !g.split) {
+    if (g.wn > 0 && g.wp > 0 && !g.separate()) {
       cell_.add(Layer::poly, Rect{x0, nb, x1, pt});
       continue;
     }
     if (g.wn > 0) cell_.add(Layer::poly, Rect{x0, nb, x1, w.ndiff_bottom + g.wn + R().poly_endcap.v});
-    if (g.wp > 0) cell_.add(Layer::poly, Rect{x0, w.pdiff_top - g.wp - R().poly_endcap.v, x1, pt});
+    if (g.wp > 0)
+      cell_.add(Layer::poly, Rect{g.px() - half(g.l), w.pdiff_top - g.wp - R().poly_endcap.v, g.px() + half(g.l), pt});
   }
   return out;
 }
 
-void Builder::poly_contact(Coord x, Coord y, Coord l, Coord neck_from) {
+Rect Builder::pad(Coord x, Coord y, bool tall) {
   const Coord lc = half(R().licon_size.v);
   Rect cut{x - lc, y - lc, x + lc, y + lc};
   cell_.add(Layer::licon1, cut);
-  Coord hx = std::max(lc + R().poly_encl_licon_dir.v, half(l));
-  Coord hy = lc + R().poly_encl_licon.v;
-  cell_.add(Layer::poly, Rect{x - hx, y - hy, x + hx, y + hy});
-  cell_.add(Layer::poly, Rect{x - half(l), std::min(y, neck_from), x + half(l), std::max(y, neck_from)});
-  npc_.add(cut.grown(R().npc_encl_licon.v));
+  const Coord e = R().poly_encl_licon.v, ed = R().poly_encl_licon_dir.v;
+  Rect p = tall ? cut.grown(e, ed) : cut.grown(ed, e);
+  cell_.add(Layer::poly, p);
+  npc_.push_back(cut.grown(R().npc_encl_licon.v));
+  return p;
 }
 
-std::pair<Coord, Coord> Builder::split_contacts(Coord x, Coord l, Coord wn, Coord wp, int n_side) {
-  const Row& w = row();
-  const Coord lc = half(R().licon_size.v);
-  const Coord hy = lc + R().poly_encl_licon.v;  // pad half height
-  const Coord hl = half(l);
-  Coord xn = x + n_side * w.pad_offset, xp = x - n_side * w.pad_offset;
-  // n: gate column up to a join along the bottom of its pad
-  Coord yn = w.npad_y, yp = w.ppad_y;
-  Coord n_join_top = yn - hy + R().poly_width.v;
-  cell_.add(Layer::poly, Rect{x - hl, w.ndiff_bottom + wn, x + hl, n_join_top});
-  cell_.add(Layer::poly, Rect{std::min(x - hl, xn), yn - hy, std::max(x + hl, xn), n_join_top});
-  // p: gate column down to a join along the top of its pad
-  Coord p_join_bot = yp + hy - R().poly_width.v;
-  cell_.add(Layer::poly, Rect{x - hl, p_join_bot, x + hl, w.pdiff_top - wp});
-  cell_.add(Layer::poly, Rect{std::min(x - hl, xp), p_join_bot, std::max(x + hl, xp), yp + hy});
-  for (auto [cx, cy] : {std::pair<Coord, Coord>{xn, yn}, {xp, yp}}) {
-    Rect cut{cx - lc, cy - lc, cx + lc, cy + lc};
-    cell_.add(Layer::licon1, cut);
-    Coord hx = lc + R().poly_encl_licon_dir.v;
-    cell_.add(Layer::poly, Rect{cx - hx, cy - hy, cx + hx, cy + hy});
-  }
-  // one NPC piece over both contacts
-  Rect nn = Rect::centred(xn, yn, 2 * lc, 2 * lc).grown(R().npc_encl_licon.v);
-  Rect pp = Rect::centred(xp, yp, 2 * lc, 2 * lc).grown(R().npc_encl_licon.v);
-  npc_.add(nn.hull(pp));
-  return {xn, xp};
+void Builder::cross(Coord xn, Coord n_end, Coord run_y, Coord xr, const Rect& pad, Coord xp, Coord p_end, Coord l) {
+  const Coord h = half(l);
+  poly(Rect{xn - h, n_end, xn + h, run_y + l});
+  poly(Rect{std::min(xn, xr) - h, run_y, std::max(xn, xr) + h, run_y + l});
+  poly(Rect{xr - h, run_y, xr + h, pad.y0});
+  poly(Rect{xp - h, pad.y1, xp + h, p_end});
 }
 
 void Builder::lane_full(const Lane& ln) {
@@ -145,10 +129,18 @@ void Builder::lane_rail(const Lane& ln) {
   if (ln.has_p) li(Rect{ln.x - lc, ln.p_lo - e, ln.x + lc, h});
 }
 
-void Builder::mcon(Coord x, Coord y) {
-  Coord m = R().mcon_size.v;
+std::pair<Rect, Rect> Builder::lane_stubs(const Lane& ln) {
+  const Coord lc = half(R().li_width.v), e = R().li_encl_licon_dir.v;
+  Rect n, p;
+  if (ln.has_n) li(n = Rect{ln.x - lc, ln.n_lo - e, ln.x + lc, ln.n_hi + e});
+  if (ln.has_p) li(p = Rect{ln.x - lc, ln.p_lo - e, ln.x + lc, ln.p_hi + e});
+  return {n, p};
+}
+
+void Builder::mcon(Coord x, Coord y, bool along_y) {
+  Coord m = R().mcon_size.v, a = m + 2 * R().met1_encl_mcon_dir.v, b = m + 2 * R().met1_encl_mcon.v;
   cell_.add(Layer::mcon, Rect::centred(x, y, m, m));
-  cell_.add(Layer::met1, Rect::centred(x, y, m + 2 * R().met1_encl_mcon_dir.v, m + 2 * R().met1_encl_mcon.v));
+  cell_.add(Layer::met1, along_y ? Rect::centred(x, y, b, a) : Rect::centred(x, y, a, b));
 }
 
 void Builder::via_stack(Coord x, Coord y) {
@@ -229,7 +221,25 @@ Cell Builder::finish() {
     }
     cell_.set(Layer::psdm, p.closed(half(R().sdm_space.v) - 1) & Region().add(Rect{0, -sx, W, H + sx}));
   }
-  cell_.set(Layer::npc, npc_.closed(half(R().npc_space.v) - 1));
+  // NPC: pieces closer than the NPC space (corner to corner, as the decks measure) become one piece,
+  // the box around them, so that no gap or sliver under npc.1 / npc.2 remains.
+  {
+    std::vector<Rect> g = npc_;
+    const long long lim = static_cast<long long>(R().npc_space.v) * R().npc_space.v;
+    for (bool merged = true; merged;) {
+      merged = false;
+      for (std::size_t i = 0; i < g.size() && !merged; ++i)
+        for (std::size_t j = i + 1; j < g.size() && !merged; ++j)
+          if (geom::dist2(g[i], g[j]) < lim) {
+            g[i] = g[i].hull(g[j]);
+            g.erase(g.begin() + static_cast<long>(j));
+            merged = true;
+          }
+    }
+    Region npc;
+    for (const Rect& r : g) npc.add(r);
+    cell_.set(Layer::npc, npc);
+  }
   cell_.add(Layer::areaid_sc, Rect{0, 0, W, H});
   cell_.add(Layer::prboundary, Rect{0, 0, W, H});
   std::vector<std::string> v = self_check(cell_);
@@ -292,6 +302,31 @@ Region corners(const Region& a, const Region& b, const Region& between, const te
     }
   }
   return bad;
+}
+
+// b must lie at least rule.v from a, or touch it (a rule the decks apply with touching allowed, such
+// as field poly to diffusion, where a gate's end cap meets its own diffusion): every pair of
+// rectangles at a distance strictly between 0 and rule.v, with nothing of a or b between them.
+void apart_or_touching(std::vector<std::string>& out, const Region& a, const Region& b, const tech::Rule& rule,
+                       const char* what) {
+  const std::vector<Rect> ra = a.rects(), rb = b.rects();
+  const long long lim = static_cast<long long>(rule.v) * rule.v;
+  const Region both = a | b;
+  Region bad;
+  for (const Rect& p : ra)
+    for (const Rect& q : rb) {
+      const long long d2 = geom::dist2(p, q);
+      if (d2 == 0 || d2 >= lim) continue;
+      Rect box{std::min(p.x1, q.x1), std::min(p.y1, q.y1), std::max(p.x0, q.x0), std::max(p.y0, q.y0)};
+      // facing edges: the gap between them over their common range
+      if (p.x0 < q.x1 && q.x0 < p.x1) box = Rect{std::max(p.x0, q.x0), box.y0, std::min(p.x1, q.x1), box.y1};
+      if (p.y0 < q.y1 && q.y0 < p.y1) box = Rect{box.x0, std::max(p.y0, q.y0), box.x1, std::min(p.y1, q.y1)};
+      if (box.x1 == box.x0) box = box.grown(1, 0);
+      if (box.y1 == box.y0) box = box.grown(0, 1);
+      if (!(both & Region().add(box)).empty()) continue;
+      bad.add(box);
+    }
+  report(out, rule, what, bad);
 }
 
 // Spacing within a layer: facing edges (and notches) by closing along one axis at a time, corners
@@ -372,6 +407,7 @@ std::vector<std::string> self_check(const Cell& c) {
   apart(v, polylicon, pdiff, r.polylicon_to_pdiff, "poly licon to pdiff");
   apart(v, polylicon, psdm, r.polylicon_to_psdm, "poly licon to psdm");
   apart(v, difflicon, gate, r.licon_to_gate, "diff licon to gate");
+  apart_or_touching(v, poly - active, active, r.poly_to_diff, "field poly to diff/tap");
   return v;
 }
 

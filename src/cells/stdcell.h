@@ -17,13 +17,17 @@ using geom::Rect;
 using geom::Region;
 using tech::Layer;
 
-// One gate column of a diffusion strip. wn/wp = 0: no device on that side.
+// One gate column of a diffusion strip. wn/wp = 0: no device on that side. The pfet's gate may sit at
+// another x than the nfet's (xp), between the same two lanes; the two gates then have separate poly.
 struct GateCol {
-  Coord x;   // centre of the gate
+  Coord x;   // centre of the nfet's gate (and of the pfet's unless xp is set)
   Coord l;   // gate length
   Coord wn;  // nfet width (0: none)
   Coord wp;  // pfet width (0: none)
   bool split = false;  // nfet and pfet gates on separate poly (transmission gate)
+  Coord xp = -1;       // centre of the pfet's gate when it differs from x (implies split)
+  Coord px() const { return xp < 0 ? x : xp; }
+  bool separate() const { return split || (xp >= 0 && xp != x); }
 };
 
 // A contact lane after placement: where its licons ended up.
@@ -46,23 +50,29 @@ class Builder {
   // lane, and the gate poly. Returns the lanes.
   std::vector<Lane> strip(const std::vector<Coord>& lanes, const std::vector<GateCol>& gates);
 
-  // A gate contact (licon on a poly pad, with NPC) centred at (x, y), on a gate of length l; the
-  // gate's poly is extended from y to `neck_from` (a split or single-side gate's end).
-  void poly_contact(Coord x, Coord y, Coord l, Coord neck_from);
-
-  // The two gate contacts of a split (transmission-gate) column at x: the nfet's on side `n_side`
-  // (-1 left, +1 right) at row().npad_y, the pfet's on the other side at row().ppad_y, each joined to
-  // its gate by a poly strip. Returns the x of the n contact and of the p contact.
-  std::pair<Coord, Coord> split_contacts(Coord x, Coord l, Coord wn, Coord wp, int n_side);
+  // A gate contact centred at (x, y): licon, its poly pad (licon.8 all round, licon.8a along x, or
+  // along y when `tall`) and NPC (licon.15). Returns the pad; joining it to its gates is the caller's
+  // poly (poly()).
+  Rect pad(Coord x, Coord y, bool tall = false);
+  void poly(const Rect& r) { cell_.add(Layer::poly, r); }
+  // Crossed poly: one net joining an nfet gate at xn and a pfet gate at xp of another column. The
+  // nfet's gate rises from n_end (its end cap) to a run (run_y to run_y + l), which crosses to xr and
+  // rises there to `pad`; the pfet's gate comes down from p_end to the pad. Gate length l.
+  void cross(Coord xn, Coord n_end, Coord run_y, Coord xr, const Rect& pad, Coord xp, Coord p_end, Coord l);
 
   // li1 over a lane: n part (from its licons down to the VGND rail when `to_rail`), p part likewise,
   // or the whole lane from n to p.
   void lane_full(const Lane& ln);
   void lane_rail(const Lane& ln);  // n part to VGND, p part to VPWR
+  // The n and p parts over the lane's licons only, each joined to nothing (an edge strap or another
+  // route joins them). Returns {n part, p part} (an empty rect where the lane has no such side).
+  std::pair<Rect, Rect> lane_stubs(const Lane& ln);
   void li(const Rect& r) { cell_.add(Layer::li1, r); }
 
-  // mcon with its met1 pad (li1 below must exist); a via stack mcon + via1 with met1 and met2 pads.
-  void mcon(Coord x, Coord y);
+  // mcon with its met1 pad (li1 below must exist): m1.5's longer enclosure along x (a pad on a
+  // horizontal wire), or along y when `along_y`; a via stack mcon + via1 with met1 and met2 pads.
+  void mcon(Coord x, Coord y, bool along_y = false);
+  void m1(const Rect& r) { cell_.add(Layer::met1, r); }
   void via_stack(Coord x, Coord y);
   void m1_wire(Coord y, Coord xa, Coord xb);
   void m2_wire_h(Coord y, Coord xa, Coord xb);
@@ -77,7 +87,7 @@ class Builder {
 
  private:
   Cell cell_;
-  Region npc_;
+  std::vector<Rect> npc_;  // one NPC square per gate contact, merged in finish()
   std::vector<Rect> pdiff_;  // drawn p diffusion, for the implant
 };
 

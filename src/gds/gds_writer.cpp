@@ -130,9 +130,11 @@ void write(std::ostream& out, const std::string& libname, const std::vector<cons
     }
     for (const cell::Pin& p : c->pins()) {
       const tech::LayerInfo& in = tech::info(p.layer);
-      for (const geom::Rect& r : p.shapes) boundary(s, in.gds_layer, in.gds_pin, r);
-      const geom::Rect& r = p.shapes.front();
-      text(s, in.gds_label_layer, in.gds_label, r.cx(), r.cy(), p.name);
+      // one label per pin shape, as the Magic view has one flabel per shape
+      for (const geom::Rect& r : p.shapes) {
+        boundary(s, in.gds_layer, in.gds_pin, r);
+        text(s, in.gds_label_layer, in.gds_label, r.cx(), r.cy(), p.name);
+      }
     }
     s.empty(Record::ENDSTR);
   }

@@ -115,6 +115,17 @@ int main(int argc, char** argv) {
     CHECK(v.empty() == (d >= limit));
     for (const std::string& l : v) CHECK(l.rfind(std::string(k.rule) + " ", 0) == 0);
   }
+  // Field poly to diffusion (poly.4) may touch, as a gate's end cap meets its own diffusion, but not
+  // come closer than the rule: touching, 70 nm and 75 nm from an n+ diffusion.
+  for (const auto& [gap, ok] : std::vector<std::pair<int, bool>>{{0, true}, {70, false}, {75, true}}) {
+    cell::Cell c("poly4", 4000, 4000);
+    c.add(tech::Layer::diff, Rect{1000, 1000, 1500, 1420});
+    c.add(tech::Layer::nsdm, Rect{875, 875, 1625, 1545});
+    c.add(tech::Layer::poly, Rect{1500 + gap, 1100, 1650 + gap, 1300});
+    const std::vector<std::string> v = cells::self_check(c);
+    CHECK(v.empty() == ok);
+    for (const std::string& l : v) CHECK(l.rfind("poly.4 ", 0) == 0);
+  }
   // Facing edges are still measured edge to edge, and a corner-touch between layers counts.
   {
     cell::Cell c("facing", 4000, 4000);

@@ -46,7 +46,7 @@ own name for the figure.
 | key | state | why / next step |
 |---|---|---|
 | block.antenna | reported, not gated | `flow/pnr/pnr.tcl` runs `check_antennas` on the routed test block and writes `antenna.rpt` and `antenna_violating_nets` in `pnr_verdict.txt`; no test reads them. The count means little while our cell LEFs carry no ANTENNAGATEAREA / ANTENNADIFFAREA, and the library has no diode cell to repair with. Next: antenna areas in the LEF writer, then a gate on the count. |
-| detff.clockhigh.survival | reported, not gated | With CLK stopped high the cell is dynamic. `sim/hold.py` reports how long Q survives: a held 0 lasts 209 us at tt and 17.3 us at ss (post-layout), a held 1 outlasts the 2 ms window. `tests/test_sim_detff.py::test_hold_passes` checks only that the figures are there. |
-| detff.clockhigh.dc | reported, not gated | With CLK stopped high the dynamic node E loses its charge; the DC solution with D = 0 has E at mid-rail and draws 20.9 uW at tt (11.6 uA) and 2.4 uW at ss. `char/characterize.py` records the DC point of every clock-high state (`runs/raw.json`, `dc_of_dynamic_states`); `cells/detff/README.md` reports it. The Liberty's clock-high leakage states are dynamic by definition (mean power 20-30 ns after entry), so they do not describe a clock stopped high. Next: a gate on it once the library states a maximum clock-high time. |
+| detff.clockhigh.survival | reported, not gated | With CLK stopped high the cell is dynamic. `sim/hold.py` reports how long Q survives: a held 0 lasts 434 us at tt and 38.3 us at ss (post-layout, 16 sites), a held 1 outlasts the 2 ms window. `tests/test_sim_detff.py::test_hold_passes` checks only that the figures are there. |
+| detff.clockhigh.dc | reported, not gated | With CLK stopped high the dynamic node E loses its charge; the DC solution with D = 0 has E at mid-rail and draws 20.7 uW at tt and 1.7 uW at ss. `char/characterize.py` records the DC point of every clock-high state (`runs/raw.json`, `dc_of_dynamic_states`); `cells/detff/README.md` reports it. The Liberty's clock-high leakage states are dynamic by definition (mean power 20-30 ns after entry), so they do not describe a clock stopped high. Next: a gate on it once the library states a maximum clock-high time. |
 | limits.li5_enclosure | known limit of gate.limits | There is no past-the-limit case for li1 enclosure of licon (li.5). Every licon in detff already sits at 0.08, where a cut would remove a pin label or another contact, and li.5 is one-directional. The met1 enclosure of mcon case covers the enclosure kind. |
 | limits.drc_width_spur | known limit of gate.limits | The DRC width cases add a spur at or under the rule instead of narrowing an existing shape, because every li1 and met1 signal shape of detff is already at minimum width. |
