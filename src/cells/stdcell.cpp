@@ -1,6 +1,7 @@
 #include "cells/stdcell.h"
 
 #include <algorithm>
+#include <tuple>
 #include <sstream>
 #include <stdexcept>
 
@@ -344,6 +345,19 @@ void apart(std::vector<std::string>& out, const Region& a, const Region& b, cons
   report(out, rule, what, facing | corners(a, b, a | b, rule, false));
 }
 
+// Each rectangle of b (cuts: licon, mcon) enclosed by a by rule_all on every side, and by rule_dir
+// more on two opposite sides (either pair), as the kit's one-directional enclosure rules read.
+void encloses_dir(std::vector<std::string>& out, const Region& a, const Region& b, Coord all, const tech::Rule& rule_dir,
+                  const char* what) {
+  Region bad;
+  for (const Rect& r : b.rects()) {
+    const bool x = (Region().add(r.grown(rule_dir.v, all)) - a).empty();
+    const bool y = (Region().add(r.grown(all, rule_dir.v)) - a).empty();
+    if (!x && !y) bad.add(r);
+  }
+  report(out, rule_dir, what, bad);
+}
+
 // a must enclose b by d
 void encloses(std::vector<std::string>& out, const Region& a, const Region& b, const tech::Rule& rule, const char* what) {
   report(out, rule, what, b.sized(rule.v) - a);
@@ -390,11 +404,21 @@ std::vector<std::string> self_check(const Cell& c) {
     space(v, *t.g, t.space, t.name);
   }
   report(v, r.sdm_width, "nsdm&psdm overlap", nsdm & psdm);
+  // Minimum area of each li1 and met1 shape (li.6, m1.6), the whole connected shape as the decks
+  // measure it.
+  for (const auto& [layer, rule, name] : {std::tuple{Layer::li1, &r.li_area, "li1"}, std::tuple{Layer::met1, &r.met1_area, "met1"}})
+    for (const Region& part : c.layer(layer).parts())
+      if (part.area() < rule->v) report(v, *rule, name, Region().add(part.bbox()));
   encloses(v, nsdm | psdm, active, r.sdm_encl_diff, "implant around diff/tap");
   encloses(v, active, licon & active, r.diff_encl_licon, "diff/tap around licon");
   encloses(v, poly, polylicon, r.poly_encl_licon, "poly around licon");
   encloses(v, c.layer(Layer::npc), polylicon, r.npc_encl_licon, "npc around poly licon");
   encloses(v, c.layer(Layer::li1), licon, tech::Rule{"li.5", 0, "li1 over licon"}, "li1 around licon");
+  encloses_dir(v, c.layer(Layer::li1), licon, 0, r.li_encl_licon_dir, "li1 around licon, one direction");
+  encloses_dir(v, c.layer(Layer::met1), c.layer(Layer::mcon), r.met1_encl_mcon.v, r.met1_encl_mcon_dir,
+               "met1 around mcon, one direction");
+  encloses_dir(v, poly, polylicon, r.poly_encl_licon.v, r.poly_encl_licon_dir, "poly around licon, one direction");
+  encloses_dir(v, active, licon & active, r.diff_encl_licon.v, r.diff_encl_licon_dir, "diff/tap around licon, one direction");
   encloses(v, c.layer(Layer::li1), c.layer(Layer::mcon), tech::Rule{"ct.4", 0, "li1 under mcon"}, "li1 under mcon");
   encloses(v, c.layer(Layer::met1), c.layer(Layer::mcon), r.met1_encl_mcon, "met1 around mcon");
   encloses(v, c.layer(Layer::met1), c.layer(Layer::via1), r.met1_encl_via1, "met1 around via1");

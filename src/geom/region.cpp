@@ -105,16 +105,33 @@ Rect Region::bbox() const {
   return b;
 }
 
-std::vector<Rect> Region::rects() const {
-  bp::polygon_90_set_data<Coord> s = impl_->set;
+namespace {
+// The set's pieces of type T (rectangles or polygons), after merging.
+template <class T>
+std::vector<T> pieces(bp::polygon_90_set_data<Coord> s) {
   s.clean();
-  std::vector<bp::rectangle_data<Coord>> v;
-  s.get_rectangles(v);
+  std::vector<T> v;
+  s.get(v);
+  return v;
+}
+}  // namespace
+
+std::vector<Rect> Region::rects() const {
   std::vector<Rect> out;
-  out.reserve(v.size());
-  for (const auto& r : v)
+  for (const auto& r : pieces<bp::rectangle_data<Coord>>(impl_->set))
     out.push_back(Rect{bp::xl(r), bp::yl(r), bp::xh(r), bp::yh(r)});
   std::sort(out.begin(), out.end());
+  return out;
+}
+
+std::vector<Region> Region::parts() const {
+  std::vector<Region> out;
+  for (const auto& p : pieces<bp::polygon_90_with_holes_data<Coord>>(impl_->set)) {
+    Region r;
+    r.impl_->set.insert(p);
+    out.push_back(std::move(r));
+  }
+  std::sort(out.begin(), out.end(), [](const Region& a, const Region& b) { return a.rects().front() < b.rects().front(); });
   return out;
 }
 

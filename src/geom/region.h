@@ -40,6 +40,9 @@ class Region {
   Rect bbox() const;
   // Non-overlapping rectangles covering the region, in a deterministic order (bottom-up, left-right).
   std::vector<Rect> rects() const;
+  // The connected parts (shapes touching along an edge are one part), each as its own region, in a
+  // deterministic order (by the lowest, then leftmost, rectangle).
+  std::vector<Region> parts() const;
 
  private:
   struct Impl;

@@ -3,6 +3,7 @@
 #include <fstream>
 #include <sstream>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "cells/library.h"
@@ -125,6 +126,43 @@ int main(int argc, char** argv) {
     const std::vector<std::string> v = cells::self_check(c);
     CHECK(v.empty() == ok);
     for (const std::string& l : v) CHECK(l.rfind("poly.4 ", 0) == 0);
+  }
+  // Minimum area of a whole shape: li1 (li.6, 0.0561 um2) and met1 (m1.6, 0.083 um2), each one grid
+  // step inside and just past its limit; an L of two rectangles counts as one shape.
+  for (const auto& [layer, w, h, ok, id] : std::vector<std::tuple<tech::Layer, int, int, bool, std::string>>{
+           {tech::Layer::li1, 170, 330, true, "li.6"}, {tech::Layer::li1, 170, 325, false, "li.6"},
+           {tech::Layer::met1, 140, 595, true, "m1.6"}, {tech::Layer::met1, 140, 590, false, "m1.6"}}) {
+    cell::Cell c("area", 4000, 4000);
+    c.add(layer, Rect{1000, 1000, 1000 + w, 1000 + h});
+    const std::vector<std::string> v = cells::self_check(c);
+    CHECK(v.empty() == ok);
+    for (const std::string& l : v) CHECK(l.rfind(id + " ", 0) == 0);
+  }
+  {
+    cell::Cell c("area_l", 4000, 4000);  // 170 x 200 + 200 x 170: 0.068 um2 as one shape
+    c.add(tech::Layer::li1, Rect{1000, 1000, 1170, 1200});
+    c.add(tech::Layer::li1, Rect{1170, 1000, 1370, 1170});
+    CHECK(cells::self_check(c).empty());
+  }
+  // One-directional enclosure (li.5: li1 0.08 past a licon on two opposite sides; m1.5: met1 0.06 past
+  // an mcon likewise): at the limit, and one grid step short on one side.
+  for (const auto& [under, over, ext, ok, id] : std::vector<std::tuple<tech::Layer, tech::Layer, int, bool, std::string>>{
+           {tech::Layer::licon1, tech::Layer::li1, 80, true, "li.5"}, {tech::Layer::licon1, tech::Layer::li1, 75, false, "li.5"},
+           {tech::Layer::mcon, tech::Layer::met1, 60, true, "m1.5"}, {tech::Layer::mcon, tech::Layer::met1, 55, false, "m1.5"}}) {
+    cell::Cell c("encl", 4000, 4000);
+    c.add(under, Rect{1000, 1000, 1170, 1170});
+    const int side = under == tech::Layer::mcon ? 30 : 0;
+    c.add(over, Rect{1000 - side, 1000 - 80 - 200, 1170 + side, 1170 + ext});  // long below, ext above
+    if (under == tech::Layer::licon1) {  // a licon needs something under it: an n+ diffusion
+      c.add(tech::Layer::diff, Rect{900, 900, 1270, 1270});
+      c.add(tech::Layer::nsdm, Rect{775, 775, 1395, 1395});
+    } else {
+      c.add(tech::Layer::li1, Rect{1000, 1000 - 200, 1170, 1370});
+    }
+    const std::vector<std::string> v = cells::self_check(c);
+    bool named = false;
+    for (const std::string& l : v) named |= l.rfind(id + " ", 0) == 0;
+    CHECK(named == !ok);
   }
   // Facing edges are still measured edge to edge, and a corner-touch between layers counts.
   {
