@@ -17,7 +17,7 @@ is in exactly one of them, and every test named there exists.
 | cmd.char | partly built | `make char CORNERS="tt ss"` characterises detff only (`char/characterize.py --cell detff`); tap and fill have no Liberty, and no other cell exists. Next: a Liberty for every cell (area, leakage and pg_pins for the physical-only ones). |
 | cmd.corners | not built | No `make corners-all`. The spec defines ff (-40 C, 1.95 V, RC min) besides tt and ss, but nothing characterises or checks it (the README's ff figures are informative runs, not committed); the spec names no further temperatures per corner. |
 | cell.cfglatch | not built | No configuration latch (write word line, bit line, readback, hvt pfets in the latch). One of the first five cells. |
-| cell.mux4 | not built | No transmission-gate MUX4. One of the first five cells. |
+| cell.mux4 | not built | No transmission-gate MUX4. One of the first five cells. Found while planning it (issue 7): a tree of transmission gates with two select inverters and a two-inverter output has ten odd-degree diffusion nodes per row (A0-A3, M0, M1, S0B, S1B, MB, X), so at least five strips; at the minimum pitches (0.43 um a device, 0.52 um a break) that is 6.9 um, 15 sites, before any gate contact. The 16-site target needs fewer strips, for example the data inputs on gates (clocked inverters, as the kit's mux4_1 does) in the first level. Schematic study, TGs and select inverters 0.42 um, output inverters 0.42/0.42 and 0.55/0.765: A0 -> X into 28.7 fF at tt, FO4-driven, 318 ps rise and 236 ps fall, against 331 and 438 ps for the kit's mux4_1 schematic on the same bench. |
 | cell.pass | not built | No switch-box pass cell, no stated output swing. One of the first five cells. |
 | cell.detff18 | not built | No 18-transistor transmission-gate DET flip-flop (the one reference 002 compares with). One of the first five cells. |
 | cell.inv | not built | No inverter cell. |
