@@ -74,17 +74,22 @@ Every bench uses `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (corner
 ## CI time
 
 `.ci/run` on a fresh clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), measured
-2026-12-17: **21.0 min** wall (39 CPU-min; pytest 20.6 min, 545 tests; apt, build and extraction
-under 1 min). `make check` runs pytest with one worker per core, one test module per worker; the
-characterisation module (`tests/test_char_detff.py`) is the critical path, and the other worker
-finishes every other module inside it:
+2026-12-17 after issue 6 (the 16-site detff): **41.5 min** wall (78 CPU-min; pytest 40.6 min, 558
+tests; apt, build and extraction under 1 min). `make check` runs pytest with one worker per core, one
+test module per worker; the characterisation module (`tests/test_char_detff.py`) is the critical
+path, and the other worker finishes every other module inside it:
 
 | where (pytest's durations, same run) | 2-core wall |
 |---|---|
-| characterise detff, tt / ss (15 tasks each, 2 jobs) | 5.9 / 4.8 min |
-| independent bench, tt / ss (every one of the 427 Liberty entries; ~415 runs each) | 2.8 / 3.0 min |
-| the rest of the module: damaged Liberty, model and libcompare cases (62; the bench reuses its run memo, only moved setup/hold brackets are simulated), specify, OpenSTA | 4.0 min |
-| every other module, on the other worker, inside that time; the slowest: damaged layouts 2.2 min, cell DRC 1.0 min, functional bench tt 0.9 min / ss 0.6 min | - |
+| characterise detff, tt / ss (15 tasks each, 2 jobs) | 10.8 / 9.7 min |
+| independent bench, tt / ss (every one of the 427 Liberty entries; ~417 runs each) | 6.0 / 6.2 min |
+| the rest of the module: damaged Liberty, model and libcompare cases (62; the bench reuses its run memo, only moved setup/hold brackets are simulated), specify, OpenSTA | about 8 min |
+| every other module, on the other worker, inside that time; the slowest: damaged layouts 5.0 min, cell DRC 1.9 min, functional bench tt 1.8 min / ss 2.1 min | - |
+
+Issue 5's measurement (the 25-site cell, 545 tests) was 21.0 min and 39 CPU-min. The new cell is not
+the cause: run side by side on this machine, the independent bench at tt (3 jobs) took 5.0 min on
+the issue-5 cell's extraction and 4.7 min on the 16-site cell's, where issue 5 had measured 2.8 min
+on 2 jobs. The machine ran about twice as slow for this measurement.
 
 The setup/hold searches are the largest share of the characterisation (~80 % of its runs): each
 entry starts from its neighbours' limits and stops at 0.25 ps. `make check` prints its 20 slowest
