@@ -64,26 +64,6 @@ Sizing sizing() {
   return s;
 }
 
-Coord snap(Coord v) {  // up to the manufacturing grid
-  const Coord g = tech::rules().mfg_grid.v;
-  return (v + g - 1) / g * g;
-}
-
-Coord snap_down(Coord v) {
-  const Coord g = tech::rules().mfg_grid.v;
-  return v / g * g;
-}
-
-// Horizontal gap that keeps two shapes s apart when their vertical gap is dy (corner to corner when
-// dy > 0, edge to edge when their y ranges overlap, dy <= 0).
-Coord diag(Coord s, Coord dy) {
-  if (dy >= s) return 0;
-  if (dy <= 0) return s;
-  Coord h = 0;
-  while (static_cast<long long>(h) * h + static_cast<long long>(dy) * dy < static_cast<long long>(s) * s) ++h;
-  return h;
-}
-
 }  // namespace
 
 cell::Cell detff() {
@@ -114,8 +94,8 @@ cell::Cell detff() {
   const Coord c3n = std::max(x3n - hl - hx + L, R.npc_space.v / 2 + R.npc_encl_licon.v + lc);
   // X1 (CLK: TG3's pfet and TG1's nfet): contact high in TG3's column, clear of TG3's nfet poly
   // (which reaches the top of its contact pad) by a poly space measured corner to corner.
-  const Coord cx1 = snap(x3n + hl + diag(ps, (yH - hy) - (yL + hy)) + hx);
-  const Coord xr1 = snap(x3n + hl + ps + hl);  // the run's rise, a poly space from TG3's nfet poly
+  const Coord cx1 = grid_up(x3n + hl + corner_gap(ps, (yH - hy) - (yL + hy)) + hx);
+  const Coord xr1 = grid_up(x3n + hl + ps + hl);  // the run's rise, a poly space from TG3's nfet poly
   const Coord xD = cx1 + lip;
   const Coord x1 = xD + lg;  // TG1, nfet and pfet
   const Coord xA = x1 + lg;
@@ -128,8 +108,8 @@ cell::Cell detff() {
   // INV3's contact: above NM1, clear of INV3's pfet diffusion (licon.9 + psd.5a) and its p+ implant
   // (licon.9), which start end_ext left of lane Q.
   const Coord pq = xQ - end_ext;
-  const Coord cI3 = snap_down(std::min(pq - diag(R.polylicon_to_pdiff.v, pbot_inv3 - (yB + lc)),
-                             pq - sdm - diag(R.polylicon_to_psdm.v, (pbot_inv3 - sdm) - (yB + lc))) - lc);
+  const Coord cI3 = grid_down(std::min(pq - corner_gap(R.polylicon_to_pdiff.v, pbot_inv3 - (yB + lc)),
+                             pq - sdm - corner_gap(R.polylicon_to_psdm.v, (pbot_inv3 - sdm) - (yB + lc))) - lc);
   const Coord xI3 = xQ + lg;
   // INV1's contact (tall pad): a poly space right of INV3's gate, one li1 pitch left of lane B.
   const Coord hx_tall = hy;
@@ -137,7 +117,7 @@ cell::Cell detff() {
   const Coord y1 = w.pad_above_n(s.inv1_n);
   const Coord xB = c1 + lip;
   const Coord xI1 = xB - lg;
-  const Coord xG4 = snap((xI3 + xI1) / 2);
+  const Coord xG4 = grid_up((xI3 + xI1) / 2);
   // TG2/TG4 around lane C. TG2's pfet contact sits low enough to clear INV1's wider pfet.
   const Coord c2p = xB + lip;
   const Coord y2p = pbot_inv1 - R.polylicon_to_pdiff.v - lc;
@@ -145,19 +125,19 @@ cell::Cell detff() {
   const Coord x2n = xC - lg;
   const Coord cx2 = xC + lip;       // X2 (CLKB: TG2's nfet and TG4's pfet), high
   const Coord xr2 = cx2 - hx + hl;  // X2's rise, at the left of its pad
-  const Coord c4n = snap(std::max(cx2 + 2 * hx + diag(ps, (yH - hy) - (yL + hy)), xr2 + hl + ps + hx));
+  const Coord c4n = grid_up(std::max(cx2 + 2 * hx + corner_gap(ps, (yH - hy) - (yL + hy)), xr2 + hl + ps + hx));
   // Lane F: one li1 pitch from TG4's contact, and INV2's wider nfet (from wide_ext left of its gate)
   // clear of that contact (licon.14, corner to corner).
-  const Coord xF = snap(std::max(c4n + lip, c4n + lc + diag(R.polylicon_to_diff.v, (yL - lc) - ntop_inv) + wide_ext - lg));
+  const Coord xF = grid_up(std::max(c4n + lip, c4n + lc + corner_gap(R.polylicon_to_diff.v, (yL - lc) - ntop_inv) + wide_ext - lg));
   const Coord xI2 = xF + lg;
   const Coord ci2 = xF + lip;  // INV2's contact (tall pad)
   const Coord xCK = ci2 + hx_tall + ps + hl;
-  const Coord xG8 = snap((xI2 + xCK) / 2);
+  const Coord xG8 = grid_up((xI2 + xCK) / 2);
   const Coord xK = xCK + lg;  // lane CLKB
   // CK's contact, high, right of its gate: clear of INV2's pfet diffusion and implant.
   const Coord pI2r = xI2 + wide_ext;
-  const Coord cck = snap(std::max(pI2r + diag(R.polylicon_to_pdiff.v, (yH - lc) - (w.pdiff_top - s.inv2_p)),
-                             pI2r + sdm + diag(R.polylicon_to_psdm.v, (yH - lc) - (w.pdiff_top - s.inv2_p - sdm))) + lc);
+  const Coord cck = grid_up(std::max(pI2r + corner_gap(R.polylicon_to_pdiff.v, (yH - lc) - (w.pdiff_top - s.inv2_p)),
+                             pI2r + sdm + corner_gap(R.polylicon_to_psdm.v, (yH - lc) - (w.pdiff_top - s.inv2_p - sdm))) + lc);
   int sites = static_cast<int>((xK + edge + w.site - 1) / w.site);
   Builder b("detff", sites);
   const Coord W = sites * w.site;
@@ -302,11 +282,6 @@ cell::Cell detff() {
   b.pin_li("D", cell::Direction::input, lane_rect(ln[D]));
   b.pin_li("Q", cell::Direction::output, lane_rect(ln[Q]));
   b.pin_li("Q", cell::Direction::output, q_arm);
-  (void)p3n;
-  (void)pI1;
-  (void)p2p;
-  (void)p4n;
-  (void)pI2;
   b.cell().port_order = {"CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"};
   return b.finish();
 }

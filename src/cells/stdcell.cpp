@@ -12,6 +12,24 @@ const tech::Rules& R() { return tech::rules(); }
 Coord half(Coord v) { return v / 2; }
 }  // namespace
 
+Coord corner_gap(Coord s, Coord dy) {
+  if (dy >= s) return 0;
+  if (dy <= 0) return s;
+  Coord h = 0;
+  while (static_cast<long long>(h) * h + static_cast<long long>(dy) * dy < static_cast<long long>(s) * s) ++h;
+  return h;
+}
+
+Coord grid_up(Coord v) {
+  const Coord g = R().mfg_grid.v;
+  return (v + g - 1) / g * g;
+}
+
+Coord grid_down(Coord v) {
+  const Coord g = R().mfg_grid.v;
+  return v / g * g;
+}
+
 Builder::Builder(const std::string& name, int sites) : cell_(name, sites * row().site, row().height) {}
 
 std::vector<Lane> Builder::strip(const std::vector<Coord>& lanes, const std::vector<GateCol>& gates) {

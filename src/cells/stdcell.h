@@ -91,6 +91,13 @@ class Builder {
   std::vector<Rect> pdiff_;  // drawn p diffusion, for the implant
 };
 
+// Placement by rule. The horizontal gap that keeps two shapes s apart when their vertical gap is dy:
+// corner to corner (Euclidean, as the decks measure) when dy > 0, edge to edge when their y ranges
+// overlap (dy <= 0), none when dy >= s. Positions rounded up or down to the manufacturing grid.
+Coord corner_gap(Coord s, Coord dy);
+Coord grid_up(Coord v);
+Coord grid_down(Coord v);
+
 // Self-checks of widths, spacings and enclosures on a finished cell. A spacing is measured as both
 // sign-off decks measure it: edge to edge where two shapes face each other, Euclidean from corner to
 // corner. Returns one line per violation, naming the kit rule id; empty when clean.

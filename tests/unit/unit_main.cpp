@@ -107,6 +107,10 @@ int main(int argc, char** argv) {
   CHECK(geom::dist2(Rect{0, 0, 10, 10}, Rect{5, 5, 30, 30}) == 0);
   CHECK(Region().add(Rect{0, 0, 10, 10}).sized(5, 0).bbox() == (Rect{-5, 0, 15, 10}));
   CHECK(Region().add(Rect{0, 0, 10, 10}).sized(-2, 3).bbox() == (Rect{2, -3, 8, 13}));
+  // Placement by rule: the horizontal gap for a spacing at a vertical gap, and the grid.
+  CHECK(cells::corner_gap(210, 205) == 46);  // 46^2 + 205^2 >= 210^2 > 45^2 + 205^2
+  CHECK(cells::corner_gap(210, 0) == 210 && cells::corner_gap(210, -30) == 210 && cells::corner_gap(210, 210) == 0);
+  CHECK(cells::grid_up(1001) == 1005 && cells::grid_up(1005) == 1005 && cells::grid_down(1004) == 1000);
   // Self-check spacing at corners is Euclidean: each case fails exactly when its diagonal is short,
   // and every violation names the case's rule.
   for (const CornerCase& k : kCorner) {
