@@ -52,19 +52,60 @@ def test_route_finished_without_router_drc(run):
     assert not unrouted, f"nets without routing: {unrouted}"
 
 
-def test_every_pin_has_an_access_point(run):
-    """The detailed router found an access point for every signal pin of every instance of our cells
-    (pin_access.txt, written by flow/pnr/pnr.tcl from the routed database): D, CLK and Q of each of the
-    16 flip-flops, on li1, in either row orientation."""
-    rows = [ln.split() for ln in need(run / "pin_access.txt").read_text().splitlines()
-            if ln.strip() and not ln.startswith("#")]
-    pins = {}
+FLOP_PINS = {"D", "CLK", "Q"}
+
+
+def pin_access_errors(text: str) -> list[str]:
+    """pin_access.txt (flow/pnr/pnr.tcl, from the routed database) against the gate: every signal pin
+    of every instance of our cells has an access point on li1; D, CLK and Q of each of the 16 flops are
+    there; flops of both row orientations were reached."""
+    rows = [ln.split() for ln in text.splitlines() if ln.strip() and not ln.startswith("#")]
+    errors, pins = [], {}
     for inst, master, orient, pin, n, x, y, layer in rows:
-        assert int(n) >= 1 and layer == "li1", f"{inst}/{pin} ({master}, {orient}): {n} access points on {layer}"
+        if int(n) < 1 or layer != "li1":
+            errors.append(f"{inst}/{pin} ({master}, {orient}): {n} access points on {layer}")
         pins.setdefault((inst, master), set()).add(pin)
     flops = {k: v for k, v in pins.items() if k[1] == "detff"}
-    assert len(flops) == 16 and all(v == {"D", "CLK", "Q"} for v in flops.values()), pins
-    assert {r[2] for r in rows if r[1] == "detff"} >= {"R0", "MX"}, "only one row orientation was placed"
+    if len(flops) != 16:
+        errors.append(f"{len(flops)} flops in the report, not 16")
+    errors += [f"{inst}: pins {sorted(v)}, not {sorted(FLOP_PINS)}" for (inst, _), v in flops.items() if v != FLOP_PINS]
+    if {r[2] for r in rows if r[1] == "detff"} < {"R0", "MX"}:
+        errors.append("flops of only one row orientation were reached")
+    return errors
+
+
+def test_every_pin_has_an_access_point(run):
+    assert pin_access_errors(need(run / "pin_access.txt").read_text()) == []
+
+
+def _damage_pin_access(text: str, how: str) -> str:
+    lines = text.splitlines()
+    first = next(k for k, ln in enumerate(lines) if ln.startswith("r0 ") and " Q " in ln)
+    f = lines[first].split()
+    if how == "no_point":
+        lines[first] = " ".join(f[:4] + ["0", "-", "-", "-"])
+    elif how == "met1":
+        lines[first] = " ".join(f[:7] + ["met1"])
+    elif how == "pin_missing":
+        del lines[first]
+    elif how == "flop_missing":
+        lines = [ln for ln in lines if not ln.startswith("r0 ")]
+    elif how == "one_orientation":
+        lines = [ln.replace(" MX ", " R0 ") for ln in lines]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("how,reason", [
+    ("no_point", "0 access points on -"),
+    ("met1", "access points on met1"),
+    ("pin_missing", "r0: pins ['CLK', 'D'], not"),
+    ("flop_missing", "15 flops in the report, not 16"),
+    ("one_orientation", "only one row orientation"),
+])
+def test_pin_access_gate_cases(run, how, reason):
+    """Each way a report can miss must fail the gate, for its own reason."""
+    errors = pin_access_errors(_damage_pin_access(need(run / "pin_access.txt").read_text(), how))
+    assert any(reason in e for e in errors), errors
 
 
 # -------------------------------------------------------------------------------------- sign-off

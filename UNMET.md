@@ -46,6 +46,7 @@ own name for the figure.
 | key | state | why / next step |
 |---|---|---|
 | block.antenna | reported, not gated | `flow/pnr/pnr.tcl` runs `check_antennas` on the routed test block and writes `antenna.rpt` and `antenna_violating_nets` in `pnr_verdict.txt`; no test reads them. The count means little while our cell LEFs carry no ANTENNAGATEAREA / ANTENNADIFFAREA, and the library has no diode cell to repair with. Next: antenna areas in the LEF writer, then a gate on the count. |
+| detff.bench.figures | reported, not gated | `cells/detff/README.md` reports figures that come from the benches, not the Liberty, and no test holds them to a limit or re-simulates them independently: the functional bench's clock-to-Q and Q transition at 21 fF and 2 fF (and the 16-site against 25-site changes built on them), the held-state supply currents of `sim/hold.py`, the schematic comparison of the transmission-gate pfets at 0.46 and 0.42 um, and the router's access-point coordinates (`tests/test_pnr_block.py` gates only that every pin has one, on li1). The Liberty figures beside them are re-simulated by `char/verify.py`. Next: a bench-to-Liberty cross-check of the 21 fF delays, and limits on the held-state currents once the spec states them. |
 | detff.clockhigh.survival | reported, not gated | With CLK stopped high the cell is dynamic. `sim/hold.py` reports how long Q survives: a held 0 lasts 434 us at tt and 38.3 us at ss (post-layout, 16 sites), a held 1 outlasts the 2 ms window. `tests/test_sim_detff.py::test_hold_passes` checks only that the figures are there. |
 | detff.clockhigh.dc | reported, not gated | With CLK stopped high the dynamic node E loses its charge; the DC solution with D = 0 has E at mid-rail and draws 20.7 uW at tt and 1.7 uW at ss. `char/characterize.py` records the DC point of every clock-high state (`runs/raw.json`, `dc_of_dynamic_states`); `cells/detff/README.md` reports it. The Liberty's clock-high leakage states are dynamic by definition (mean power 20-30 ns after entry), so they do not describe a clock stopped high. Next: a gate on it once the library states a maximum clock-high time. |
 | limits.li5_enclosure | known limit of gate.limits | There is no past-the-limit case for li1 enclosure of licon (li.5). Every licon in detff already sits at 0.08, where a cut would remove a pin label or another contact, and li.5 is one-directional. The met1 enclosure of mcon case covers the enclosure kind. |
