@@ -289,6 +289,17 @@ void width(std::vector<std::string>& out, const Region& g, const tech::Rule& rul
   report(out, rule, layer, g - g.opened(rule.v / 2 - 1));
 }
 
+// The gap between two disjoint rectangles: between their facing edges over the range they share, or
+// between their nearest corners; where it has no width or height (shapes in line), one nm either side.
+Rect gap_box(const Rect& p, const Rect& q) {
+  Rect box{std::min(p.x1, q.x1), std::min(p.y1, q.y1), std::max(p.x0, q.x0), std::max(p.y0, q.y0)};
+  if (p.x0 < q.x1 && q.x0 < p.x1) box = Rect{std::max(p.x0, q.x0), box.y0, std::min(p.x1, q.x1), box.y1};
+  if (p.y0 < q.y1 && q.y0 < p.y1) box = Rect{box.x0, std::max(p.y0, q.y0), box.x1, std::min(p.y1, q.y1)};
+  if (box.x1 == box.x0) box = box.grown(1, 0);
+  if (box.y1 == box.y0) box = box.grown(0, 1);
+  return box;
+}
+
 // Corner-to-corner pairs of a and b (rectangles of merged regions) closer than rule.v, measured as
 // the decks measure it, Euclidean. Pairs whose x or y ranges overlap face each other and are the
 // orthogonal checks' business. A pair counts only when the box between the two corners holds no
@@ -311,11 +322,7 @@ Region corners(const Region& a, const Region& b, const Region& between, const te
                      std::max(p.y0, q.y0) + 1});
         continue;
       }
-      // the box between the facing corners; where it has no width or height (corners in line), one
-      // nm either side of that line
-      Rect box{std::min(p.x1, q.x1), std::min(p.y1, q.y1), std::max(p.x0, q.x0), std::max(p.y0, q.y0)};
-      if (box.x1 == box.x0) box = box.grown(1, 0);
-      if (box.y1 == box.y0) box = box.grown(0, 1);
+      const Rect box = gap_box(p, q);
       if (!(between & Region().add(box)).empty()) continue;
       bad.add(box);
     }
@@ -336,12 +343,7 @@ void apart_or_touching(std::vector<std::string>& out, const Region& a, const Reg
     for (const Rect& q : rb) {
       const long long d2 = geom::dist2(p, q);
       if (d2 == 0 || d2 >= lim) continue;
-      Rect box{std::min(p.x1, q.x1), std::min(p.y1, q.y1), std::max(p.x0, q.x0), std::max(p.y0, q.y0)};
-      // facing edges: the gap between them over their common range
-      if (p.x0 < q.x1 && q.x0 < p.x1) box = Rect{std::max(p.x0, q.x0), box.y0, std::min(p.x1, q.x1), box.y1};
-      if (p.y0 < q.y1 && q.y0 < p.y1) box = Rect{box.x0, std::max(p.y0, q.y0), box.x1, std::min(p.y1, q.y1)};
-      if (box.x1 == box.x0) box = box.grown(1, 0);
-      if (box.y1 == box.y0) box = box.grown(0, 1);
+      const Rect box = gap_box(p, q);
       if (!(both & Region().add(box)).empty()) continue;
       bad.add(box);
     }
