@@ -9,13 +9,13 @@ namespace slf::cells {
 namespace {
 const std::map<std::string, std::function<cell::Cell()>>& table() {
   static const std::map<std::string, std::function<cell::Cell()>> t = {
-      {"detff", detff}, {"tap", tap}, {"fill", fill}};
+      {"detff", detff}, {"mux4", mux4}, {"tap", tap}, {"fill", fill}};
   return t;
 }
 }  // namespace
 
 const std::vector<std::string>& cell_names() {
-  static const std::vector<std::string> n = {"detff", "tap", "fill"};
+  static const std::vector<std::string> n = {"detff", "mux4", "tap", "fill"};
   return n;
 }
 

@@ -21,6 +21,7 @@ int tap_pitch_sites();
 geom::Coord tap_pitch_nm();
 
 cell::Cell detff();
+cell::Cell mux4();
 cell::Cell tap();
 cell::Cell fill();
 
