@@ -10,20 +10,19 @@
 //   P  A0 | TGa | M0 | TGb | A1        Q  A3 | TGf | M1 | TGe | A2
 //   S  S0B | S0i | VGND | S1i | S1B     T  M0' | T1 | MX | T2 | M1'     O  MB | MXi | VGND | MBi | X
 // The two gates of each transmission-gate pair take complementary selects. One select of a pair is a
-// single poly net, a "Z" in the middle band under the pair's middle lane (the left gate's pfet comes
-// down to a high bar, which steps down under the lane to a low bar that rises from the right gate's
-// nfet, or the mirror image); the other two gates leave the pair under the outer lanes on poly runs
-// just clear of the diffusion, into the breaks between strips, where:
-//   - S0 is one poly net from the S0 inverter's gate through Q and P (Q's Z, the low run across the
-//     P/Q break, P's Z); S1 likewise from the S1 inverter's gate into T's Z;
-//   - S0B reaches TGe from a contact beside the S0B lane (its li1 joined to the lane), TGb and TGf
-//     from a contact on the high run across the P/Q break, TGa from a contact at the cell's left edge;
-//     those two contacts reach the S0B lane on met1. S1B likewise: T1 beside the S1B lane, T2 from a
-//     contact in the T/O break on met1.
-// M0, M1 and MX run on met1 to the second level and the output stage; MB on li1.
-// Every distance comes from a rule of the tech table; the accounting is in cells/mux4/README.md.
+// single poly net: a straight bar across the middle band, under the pair's middle lane, from the left
+// gate's pfet to the right gate's nfet (or the mirror image). The other two gates run on past their end
+// caps to poly runs just clear of the diffusion, which leave the pair under its outer lanes into the
+// breaks between strips, where:
+//   - S0 is one poly net, from the S0 inverter's gate through Q (its bar), the low run across the P/Q
+//     break and P (its bar); S1 likewise, from the S1 inverter's gate into T's bar;
+//   - S0B reaches TGe from a contact beside lane S0B (its li1 joined to the lane), TGb and TGf from a
+//     contact on the high run across the P/Q break, TGa from a contact at the cell's left edge; those
+//     two reach lane S0B on met1. S1B likewise: T1 beside lane S1B, T2 from a contact in the T/O break.
+// Lanes whose li1 would come within an li1 space of a contact's li1 step aside around it. M0, M1, MX
+// and MB run on met1. Every distance comes from a rule of the tech table; the accounting is in
+// cells/mux4/README.md.
 #include <algorithm>
-#include <cstdio>
 
 #include "cells/library.h"
 #include "cells/stdcell.h"
@@ -57,9 +56,8 @@ cell::Cell mux4() {
   const Row& w = row();
   const Sizing s = sizing();
   const Coord L = R.poly_width.v, hl = L / 2, lc = R.licon_size.v / 2, e = R.li_encl_licon_dir.v;
-  const Coord lg = w.lane_to_gate(L), lip = w.li_pitch(), ps = R.poly_space.v;
+  const Coord lg = w.lane_to_gate(L), lip = w.li_pitch(), ps = R.poly_space.v, lsp = R.li_space.v;
   const Coord ed = R.poly_encl_licon_dir.v, ea = R.poly_encl_licon.v;
-  const Coord hxw = lc + ed, hyw = lc + ea;  // a wide pad's half sizes (licon.8a along x)
   const Coord cap = R.poly_endcap.v;
   const Coord end_ext = lc + R.diff_encl_licon.v;  // diffusion beyond an end lane
   const Coord n_end = w.ndiff_bottom + s.tg + cap, p_end = w.pdiff_top - s.tg - cap;  // split gates' ends
@@ -69,7 +67,6 @@ cell::Cell mux4() {
   // Pad rows: above an n diffusion, below a p diffusion (0.42 um devices).
   const Coord yL = w.pad_above_n(s.tg), yH = w.pad_below_p(s.tg);
   const Coord edge_poly = ps / 2;  // poly stays half a poly space inside the cell edge
-  const Coord brk = 2 * lip;       // a break whose middle holds one contact column (li1 pitch each side)
 
   // 1. Place, left to right.
   // Left edge: TGa's nfet contact (S0B) sits left of lane A0, clear of the edge; lane A0's li1 steps
@@ -81,16 +78,28 @@ cell::Cell mux4() {
   const Coord xs_a0 = x_lp + lip;
   const Coord xA0 = xs_a0 + lip - 2 * lg;
   const Coord xTa = xA0 + lg, xM0 = xTa + lg, xTb = xM0 + lg, xA1 = xTb + lg;
-  const Coord x_pq = xA1 + lip;  // P/Q break contact (S0B)
-  const Coord xA3 = xA1 + brk, xTf = xA3 + lg, xM1 = xTf + lg, xTe = xM1 + lg, xA2 = xTe + lg;
-  const Coord x_qs = xA2 + lip;  // S0B contact beside the S0B lane
-  const Coord xS0B = xA2 + brk, xS0i = xS0B + lg, xVs = xS0i + lg, xS1i = xVs + lg, xS1B = xS1i + lg;
-  const Coord x_st = xS1B + lip;  // S1B contact beside the S1B lane
-  const Coord xM0t = xS1B + brk, xT1 = xM0t + lg, xMX = xT1 + lg, xT2 = xMX + lg, xM1t = xT2 + lg;
-  const Coord x_to = xM1t + lip;  // T/O break contact (S1B)
+  const Coord brk_min = 2 * end_ext + R.diff_space.v;  // the narrowest break between two strips
+  const Coord htx = lc + ea, hty = lc + ed;              // a tall pad's half sizes
+  const Coord tall_gap = corner_gap(ps, (yH - hty) - (yL + hty));  // a low and a high tall pad, along x
+  // P/Q: the narrowest break; its contact sits in the middle and the two lanes' li1 step aside.
+  const Coord xA3 = xA1 + brk_min, x_pq = (xA1 + xA3) / 2, jog = lip - (x_pq - xA1);
+  const Coord xTf = xA3 + lg, xM1 = xTf + lg, xTe = xM1 + lg, xA2 = xTe + lg;
+  // Q/S: TGe's contact (tall, low) an li1 pitch from lane A2, a poly space from the S0 inverter's gate
+  // and, corner to corner, from its contact (tall, high).
+  const Coord x_qs = xA2 + lip;
+  const Coord xS0B = grid_up(x_qs + std::max(htx + ps + hl - lg, htx + tall_gap + htx - lg));
+  const Coord xS0i = xS0B + lg, xVs = xS0i + lg, xS1i = xVs + lg, xS1B = xS1i + lg;
+  // S/T: T1's contact (tall, low) a poly space from the S1 pin contact (tall, low), an li1 pitch from
+  // lane M0'.
+  const Coord x_st = grid_up(xS1i + htx + ps + htx);
+  const Coord xM0t = std::max(xS1B + brk_min, x_st + lip);
+  const Coord xT1 = xM0t + lg, xMX = xT1 + lg, xT2 = xMX + lg, xM1t = xT2 + lg;
+  // T/O: T2's contact (high) with lane M1' stepped aside like A1; lane MB's step (below) an li1 space
+  // beyond its li1.
+  const Coord x_to = xM1t + lip - jog;
   // O: MBi's wide pfet keeps poly.4 from MXi's gate, and the two gate contacts (both below the pfets)
   // keep a poly space.
-  const Coord xMB = xM1t + brk + 205, xMXi = xMB + lg;
+  const Coord xMB = x_to + lc + lsp + lc + (e + lip - lg), xMXi = xMB + lg;
   // MXi's and MBi's contact li1 (li.5 along x, over the VGND stub between them) keep an li1 space.
   const Coord xMBi = xMXi + std::max({hl + R.poly_to_diff.v + R.diff_ext_gate.v + hl, 2 * (lc + ea) + ps,
                                       2 * (lc + R.li_encl_licon_dir.v) + R.li_space.v});
@@ -99,7 +108,6 @@ cell::Cell mux4() {
   const Coord right = std::max(xX + end_ext + R.diff_space.v / 2, xMBi + e + lip + lc + R.li_space.v / 2);
   const int sites = static_cast<int>((right + w.site - 1) / w.site);
   Builder b("mux4", sites);
-  const Coord W = sites * w.site;
 
   // 2. Devices.
   const Coord tg = s.tg;
@@ -148,10 +156,10 @@ cell::Cell mux4() {
   n_to(xTa, run_lo + L);
   run_l(pad_l.x0, xTa - hl);
   b.pad(x_pq, yH);                     // TGb/TGf pfets (S0B), on the high run
-  Rect pad_qs = b.pad(x_qs, yL);       // TGe's nfet (S0B)
+  Rect pad_qs = b.pad(x_qs, yL, true); // TGe's nfet (S0B), tall
   n_to(xTe, run_lo + L);
   run_l(xTe + hl, pad_qs.x1);
-  Rect pad_st = b.pad(x_st, yL);       // T1's nfet (S1B)
+  Rect pad_st = b.pad(x_st, yL, true); // T1's nfet (S1B), tall
   n_to(xT1, run_lo + L);
   run_l(pad_st.x0, xT1 - hl);
   Rect pad_to = b.pad(x_to, yH);       // T2's pfet (S1B)
@@ -165,8 +173,8 @@ cell::Cell mux4() {
   // 4. li1: lanes joined n to p, VGND to the rail, each contact's li1 (li.5 along y), and lanes that
   // step aside where a contact's li1 comes within an li1 space. A lane's n part over its licons takes
   // li.5 along x where a contact's li1 is above it (clear of it corner to corner).
-  for (const Lane* l : {&P[1], &P[2], &Q[0], &Q[1], &Q[2], &T[0], &T[1], &T[2]}) b.lane_full(*l);
-  const Coord lw = R.li_width.v, lsp = R.li_space.v;
+  for (const Lane* l : {&P[1], &Q[1], &Q[2], &T[0], &T[1]}) b.lane_full(*l);
+  const Coord lw = R.li_width.v;
   auto li = [&](Coord x0, Coord y0, Coord x1, Coord y1) {
     b.li(Rect{std::min(x0, x1), std::min(y0, y1), std::max(x0, x1), std::max(y0, y1)});
   };
@@ -198,6 +206,18 @@ cell::Cell mux4() {
     col(a.x, yp, a.p_hi + e);
   }
   cli(x_lp, yL);
+  // Lanes that step by dx around a high contact's li1 (li.3 corner to corner with it where they are not
+  // stepped).
+  auto jogged = [&](const Lane& a, Coord dx) {
+    const Coord wait = clear(lip - jog - lc - lc);
+    const Coord y0 = c_hi - wait - lw, y1 = yH + lc + e + wait + lw;
+    col(a.x, a.n_lo - e, y0 + lw);
+    col(a.x + dx, y0, y1);
+    col(a.x, y1 - lw, a.p_hi + e);
+  };
+  jogged(P[2], -jog);  // A1
+  jogged(Q[0], jog);   // A3
+  jogged(T[2], -jog);  // M1'
   cli(x_pq, yH);  // P/Q: the contact on the high run
   // Lane S0B: its n part up to where the S0 pin's li1 begins, a step left (joined to TGe's contact
   // beside it) up to its p part.
@@ -214,7 +234,7 @@ cell::Cell mux4() {
   // Lane S1B steps right around the S1 pin (low), joined to T1's contact beside it.
   {
     const Lane& a = S[2];
-    const Coord xs = xS1i + lc + e + lip;
+    const Coord xs = xS1i + e + lip;
     stepped(a, xs, yL + lc + clear((a.x - lc) - (xS1i + lc + e)));
     li(xs, yL - lc - e, x_st, yL + lc + e);
   }
@@ -289,9 +309,6 @@ cell::Cell mux4() {
   pin("X", cell::Direction::output, lane_probe(O[2]));
   pin("X", cell::Direction::output, Rect{xMBi + e + lip - 1, O[2].n_hi, xMBi + e + lip + 1, O[2].n_hi + 1});
   b.cell().port_order = {"A0", "A1", "A2", "A3", "S0", "S1", "VGND", "VNB", "VPB", "VPWR", "X"};
-  (void)W;
-  (void)pad_l;
-  (void)ed;
   return b.finish();
 }
 
