@@ -7,13 +7,13 @@ The test checks that the committed copies equal what this script makes from the 
 
   detff_no_nm1.spice       NM1 (feedback switch Q -> node X) deleted: the clock-low state is no
                            longer static; sim/hold.py must fail it (dc_not_static).
-  detff_d_clk_swapped.spice  the D and CLK nets exchanged inside the cell (every device terminal
-                           on CLK moved to D and back): sim/func.py must fail it.
   detff_cut_node.spice     TG2's output disconnected from node C (the upper, falling-edge path
                            is cut): sim/func.py must fail it on falling-edge captures only.
   detff_nm1_short.spice    NM1 at l=0.15 instead of its long channel: at the falling edge NM1 ties
                            the old Q to node X before the new value has passed INV1-TG2-INV3, so
                            falling-edge captures that change Q fail (the sizing trap).
+detff_d_clk_swapped.spice (the D and CLK nets exchanged inside the cell) is every logic cell's swapped
+copy, made from the cell's data by tests/cases/swap_cases.py.
 """
 from __future__ import annotations
 
@@ -35,22 +35,6 @@ def no_nm1(text: str) -> str:
     hit = [ln for ln in lines if ln.startswith("XMNM1 ")]
     assert len(hit) == 1, "schematic must have exactly one XMNM1"
     return "\n".join(ln for ln in lines if not ln.startswith("XMNM1 ")) + "\n"
-
-
-def d_clk_swapped(text: str) -> str:
-    """Every device terminal on net CLK moves to net D and vice versa (the .subckt line is kept,
-    so a bench that maps ports by name really drives the clock into the data input)."""
-    out, n = [], 0
-    swap = {"CLK": "D", "D": "CLK"}
-    for ln in text.splitlines():
-        if ln.startswith("XM"):
-            toks = ln.split()
-            new = [toks[0]] + [swap.get(t, t) for t in toks[1:5]] + toks[5:]
-            n += new != toks
-            ln = " ".join(new)
-        out.append(ln)
-    assert n >= 4, "expected devices on CLK and D"
-    return "\n".join(out) + "\n"
 
 
 def cut_node(text: str) -> str:
@@ -80,7 +64,6 @@ def nm1_short(text: str) -> str:
 
 CASES = {
     "detff_no_nm1.spice": (no_nm1, "NM1 deleted"),
-    "detff_d_clk_swapped.spice": (d_clk_swapped, "D and CLK nets swapped inside the cell"),
     "detff_cut_node.spice": (cut_node, "TG2 output cut from node C (drains on C_CUT)"),
     "detff_nm1_short.spice": (nm1_short, "NM1 at L=0.15 (past the sizing limit)"),
 }

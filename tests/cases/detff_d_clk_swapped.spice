@@ -1,5 +1,6 @@
-* DAMAGED COPY of cells/detff/detff.spice -- D and CLK nets swapped inside the cell.
-* Made by tests/cases/detff_cases.py; a case that must FAIL (tests/test_sim_detff.py).
+* DAMAGED COPY of cells/detff/detff.spice -- the nets D and CLK exchanged inside the cell.
+* Made by tests/cases/swap_cases.py from cells/detff/cell.yaml damage.swap; a case that must FAIL
+* (tests/test_sim_*.py, tests/test_signoff_extract_lvs.py).
 * detff -- double-edge-triggered D flip-flop (Tiwari, Singh, Gupta, ARTCom 2010, Fig. 3)
 * Hand-written schematic (never derived from layout). Sizes in um (w=, l=).
 * 15 transistors of the paper + 2 of a local clock inverter (CLKB = !CLK).
