@@ -83,22 +83,24 @@ def read_subckt(path: str | Path, name: str = "detff") -> tuple[str, list[str]]:
     return found[-1]
 
 
-def _canon(port: str) -> str | None:
+def _canon(port: str, pins=CELL_PINS) -> str | None:
     p = port.upper()
     p = re.sub(r"_UQ\d+$", "", p)
-    return p if p in CELL_PINS else None
+    return p if p in pins else None
 
 
-def instance(inst: str, netlist: str | Path, conn: dict[str, str]) -> tuple[str, dict]:
+def instance(inst: str, netlist: str | Path, conn: dict[str, str], pins=CELL_PINS,
+             cell: str = "detff") -> tuple[str, dict]:
     """SPICE instance line for the cell, ports in the netlist's own order.
 
-    conn maps cell pin (CLK, D, Q, VPWR, VGND, VPB, VNB) -> testbench node.  Ports of the
-    netlist that are not cell pins get a private dangling node (reported in the mapping).
+    conn maps cell pin (detff: CLK, D, Q, VPWR, VGND, VPB, VNB; another cell: its `pins`) ->
+    testbench node.  Ports of the netlist that are not cell pins get a private dangling node
+    (reported in the mapping).
     """
-    sub, ports = read_subckt(netlist)
+    sub, ports = read_subckt(netlist, cell)
     nodes, mapping, extra = [], {}, []
     for p in ports:
-        c = _canon(p)
+        c = _canon(p, pins)
         if c is not None:
             nodes.append(conn[c])
             mapping[p] = conn[c]
@@ -107,7 +109,7 @@ def instance(inst: str, netlist: str | Path, conn: dict[str, str]) -> tuple[str,
             nodes.append(n)
             mapping[p] = n
             extra.append(p)
-    missing = [c for c in CELL_PINS if c not in {_canon(p) for p in ports}]
+    missing = [c for c in pins if c not in {_canon(p, pins) for p in ports}]
     info = {"subckt": sub, "ports": ports, "mapping": mapping, "extra_ports": extra,
             "missing_pins": missing}
     return f"X{inst} {' '.join(nodes)} {sub}", info
@@ -115,10 +117,16 @@ def instance(inst: str, netlist: str | Path, conn: dict[str, str]) -> tuple[str,
 
 def header(corner: str, netlist: str | Path, title: str) -> str:
     c = CORNERS[corner]
+    return deck_header(model_lib(), c["lib"], c["temp"], netlist, title)
+
+
+def deck_header(lib: str, section: str, temp: float, netlist: str | Path, title: str) -> str:
+    """The first lines of a deck: models (library, section), the cell's netlist, temperature, one
+    thread."""
     return (f"* {title}\n"
-            f".lib {model_lib()} {c['lib']}\n"
+            f".lib {lib} {section}\n"
             f".include {Path(netlist).resolve()}\n"
-            f".temp {c['temp']}\n"
+            f".temp {temp}\n"
             f".option num_threads=1\n")
 
 
@@ -158,6 +166,37 @@ def digital_pwl(level0: int, changes: list[tuple[float, int]], vdd: float,
         pts.append((t + ramp / 2, lvl * vdd))
         cur = lvl
     return pwl(pts)
+
+
+# ----------------------------------------------------------------------------- Icarus
+def icarus_run(tag: str, decls: list[str], init: str, events: list[tuple[int, int, str]], model: str | Path,
+               rundir: Path) -> str:
+    """Run the Verilog model in Icarus on a testbench: `decls` (regs, wires, the instance), `init` at
+    t = 0, then each event (time in ps, order at equal times, statement) in time order.  Writes
+    rundir/tb_<tag>.{v,vvp,out}; returns vvp's output."""
+    import shutil
+    body, now = [], 0
+    for t, _, stmt in sorted(events):
+        body.append(f"        #{t - now} {stmt}")
+        now = t
+    tb = ("`timescale 1ps/1ps\n"
+          f"module tb_{tag};\n"
+          + "".join(f"    {d}\n" for d in decls)
+          + "    initial begin\n"
+          f"        {init}\n"
+          + "\n".join(body) + "\n"
+          "        #10 $finish;\n"
+          "    end\n"
+          "endmodule\n")
+    rundir.mkdir(parents=True, exist_ok=True)
+    tbf, vvp = rundir / f"tb_{tag}.v", rundir / f"tb_{tag}.vvp"
+    tbf.write_text(tb)
+    iverilog = shutil.which("iverilog") or "iverilog"
+    subprocess.run([iverilog, "-g2012", "-o", str(vvp), str(tbf), str(model)], check=True,
+                   capture_output=True, text=True)
+    out = subprocess.run(["vvp", "-n", str(vvp)], check=True, capture_output=True, text=True).stdout
+    (rundir / f"tb_{tag}.out").write_text(out)
+    return out
 
 
 # ----------------------------------------------------------------------------- running
@@ -262,3 +301,14 @@ def write_verdict(rundir: Path, name: str, verdict: dict) -> Path:
     p = rundir / name
     p.write_text(json.dumps(verdict, indent=2, sort_keys=True) + "\n")
     return p
+
+
+def finish(rundir: Path, name: str, title: str, verdict: dict) -> int:
+    """A bench's end: pass = no reasons; rundir/name written; a line and the reasons printed; the exit
+    code (0 only when it passes)."""
+    verdict["pass"] = not verdict["reasons"]
+    p = write_verdict(rundir, name, verdict)
+    print(f"{title}: {'PASS' if verdict['pass'] else 'FAIL'} ({p})")
+    for r in verdict["reasons"]:
+        print("  ", r)
+    return 0 if verdict["pass"] else 1

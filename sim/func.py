@@ -12,8 +12,6 @@ from __future__ import annotations
 
 import argparse
 import random
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -57,33 +55,8 @@ def icarus_expected(stim: dict, start: int, model: Path, rundir: Path, tag: str)
         events.append((ps(t), 0, f"D = 1'b{v};"))
     for i, t in enumerate(stim["samples"]):
         events.append((ps(t), 2, f'$display("S %0d %b", {i}, Q);'))
-    events.sort()
-    body, now = [], 0
-    for t, _, stmt in events:
-        body.append(f"        #{t - now} {stmt}")
-        now = t
-    tb = (
-        "`timescale 1ps/1ps\n"
-        f"module tb_{tag};\n"
-        "    reg CLK, D;\n"
-        "    wire Q;\n"
-        "    detff dut (.CLK(CLK), .D(D), .Q(Q));\n"
-        "    initial begin\n"
-        f"        CLK = 1'b{start}; D = 1'b{stim['bits'][0]};\n"
-        + "\n".join(body) + "\n"
-        "        #10 $finish;\n"
-        "    end\n"
-        "endmodule\n")
-    rundir.mkdir(parents=True, exist_ok=True)
-    tbf = rundir / f"tb_{tag}.v"
-    tbf.write_text(tb)
-    vvp = rundir / f"tb_{tag}.vvp"
-    iverilog = shutil.which("iverilog") or "iverilog"
-    subprocess.run([iverilog, "-g2012", "-o", str(vvp), str(tbf), str(model)], check=True,
-                   capture_output=True, text=True)
-    out = subprocess.run(["vvp", "-n", str(vvp)], check=True, capture_output=True,
-                         text=True).stdout
-    (rundir / f"tb_{tag}.out").write_text(out)
+    out = bl.icarus_run(tag, ["reg CLK, D;", "wire Q;", "detff dut (.CLK(CLK), .D(D), .Q(Q));"],
+                        f"CLK = 1'b{start}; D = 1'b{stim['bits'][0]};", events, model, rundir)
     exp: list[int | None] = [None] * len(stim["edges"])
     for ln in out.splitlines():
         p = ln.split()
@@ -229,12 +202,7 @@ def main(argv=None) -> int:
             verdict["runs"].append(res)
     except Exception as e:  # a bench that cannot run is a failed gate, with the reason
         verdict["reasons"].append(f"bench_error: {e}")
-    verdict["pass"] = not verdict["reasons"]
-    p = bl.write_verdict(out, "func.json", verdict)
-    print(f"func {a.corner}: {'PASS' if verdict['pass'] else 'FAIL'} ({p})")
-    for r in verdict["reasons"]:
-        print("  ", r)
-    return 0 if verdict["pass"] else 1
+    return bl.finish(out, "func.json", f"func {a.corner}", verdict)
 
 
 if __name__ == "__main__":

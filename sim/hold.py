@@ -218,16 +218,12 @@ def main(argv=None) -> int:
             st["i_vpwr_dc_a"] = {f"d{dv}": st["dc"][f"d{dv}"]["i_vpwr_a"] for dv in (0, 1)}
     except Exception as e:
         verdict["reasons"].append(f"bench_error: {e}")
-    verdict["pass"] = not verdict["reasons"]
-    p = bl.write_verdict(out, "hold.json", verdict)
-    print(f"hold {a.corner}: {'PASS' if verdict['pass'] else 'FAIL'} ({p})")
-    for r in verdict["reasons"]:
-        print("  ", r)
+    rc = bl.finish(out, "hold.json", f"hold {a.corner}", verdict)
     for name, st in verdict["states"].items():
         if st["clock"] == "high":
             s = st.get("survival_s")
             print(f"   {name}: survives {'> %.3g s' % st['window_s'] if s is None else '%.3g s' % s}")
-    return 0 if verdict["pass"] else 1
+    return rc
 
 
 if __name__ == "__main__":

@@ -10,7 +10,6 @@ Run folders: build/sim/pytest/<test>/ (git-ignored).  ~1.5 min on 1 core.
 from __future__ import annotations
 
 import functools
-import importlib.util
 import json
 import shutil
 import os
@@ -20,6 +19,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import load_file as _load
 from detff_netlists import netlist_for
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,15 +27,6 @@ SIM = ROOT / "sim"
 CASES = ROOT / "tests" / "cases"
 RUNS = ROOT / "build" / "sim" / "pytest"
 
-
-
-def _load(name: str, path: Path):
-    """Import a file under a private module name (no sys.path entries left behind)."""
-    spec = importlib.util.spec_from_file_location(name, path)
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules[name] = mod
-    spec.loader.exec_module(mod)
-    return mod
 
 
 bl = _load("benchlib", SIM / "benchlib.py")           # func.py imports it by this name
