@@ -17,13 +17,21 @@ PDK      ?= sky130A
 export PDK_ROOT PDK
 export OMP_NUM_THREADS := 1
 
-CELLS   := detff tap fill
 SLF     := build/bin/slf
 CMAKE_BUILD := build/cmake
 SRCS    := $(shell find src tests/unit -name '*.cpp' -o -name '*.h') CMakeLists.txt
 
 .PHONY: all setup slf cells lef check check-fast clean
 .DEFAULT_GOAL := all
+
+# Every cell list comes from the cells' data (cells/<cell>/cell.yaml through flow/cells.py): CELLS are
+# the cells `slf cell` makes (generated: true). build/cells.mk is remade after setup (flow/cells.py
+# needs PyYAML) whenever the data changes, and make then restarts with it; mk/*.mk take their lists
+# from CELLS. An empty list is an error.
+build/cells.mk: build/.setup-done flow/cells.py $(wildcard cells/*/cell.yaml)
+	@c="$$($(PYTHON) flow/cells.py list --generated)" && test -n "$$c" && echo "CELLS := $$c" > $@.tmp
+	@mv $@.tmp $@
+include build/cells.mk
 
 all: setup cells
 

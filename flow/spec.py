@@ -2,7 +2,9 @@
 """Loader for spec/slicefabric.yaml -- the one spec file of slicefabric.
 
 Every flow script takes its corners, RC rules, derates, limits, SDC figures, row and tap figures from
-here. Besides the loader this module holds the comparisons used by tests/test_spec.py: they read what
+here. The library's cells are not the spec's: load() adds `library_cells`, the cells `slf cell` makes,
+from the cells' data (flow/cells.py list --generated); the spec names which of them are the row's tap
+and fill cells (`cells`). Besides the loader this module holds the comparisons used by tests/test_spec.py: they read what
 the tools actually used (the SDC OpenSTA wrote back with write_sdc, the rule file OpenRCX was given)
 and list every figure that differs from the spec.
 
@@ -26,7 +28,7 @@ SPEC_PATH = ROOT / "spec" / "slicefabric.yaml"
 
 REQUIRED = {
     "corners": dict, "rc_corners": dict, "derates": dict, "limits": dict, "sdc": dict, "row": dict,
-    "tap_spacing_um": (int, float), "tap_spacing_sites": int, "library_cells": list,
+    "tap_spacing_um": (int, float), "tap_spacing_sites": int, "cells": dict,
 }
 CORNER_KEYS = ("models", "temp_c", "vdd_v", "rc", "ci")
 RC_KEYS = ("openrcx_rules", "magic_extract_style")
@@ -46,11 +48,21 @@ def pdk_root() -> Path:
 
 
 def load(path: str | os.PathLike | None = None) -> dict:
-    """Load and validate the spec; raise SpecError on a missing or inconsistent entry."""
+    """Load and validate the spec, with library_cells from the cells' data; raise SpecError on a missing
+    or inconsistent entry."""
     p = Path(path) if path else SPEC_PATH
     with open(p) as f:
         spec = yaml.safe_load(f)
+    if "library_cells" in spec:
+        raise SpecError("spec: 'library_cells' comes from the cells' data (flow/cells.py), not the spec")
+    sys.path.insert(0, str(ROOT / "flow"))
+    import cells as cell_data  # flow/cells.py
+    spec["library_cells"] = cell_data.names(generated=True)
     validate(spec)
+    for role in ("tap", "fill"):
+        for c in spec["cells"][role] if isinstance(spec["cells"][role], list) else [spec["cells"][role]]:
+            if c not in spec["library_cells"]:
+                raise SpecError(f"spec: cells.{role} '{c}' is not a generated cell (flow/cells.py list --generated)")
     return spec
 
 

@@ -5,7 +5,8 @@
 #                Magic full DRC, KLayout DRC, Magic extraction, netgen LVS      -> build/pnr/
 #   make sta     OpenRCX extraction + OpenSTA sign-off per CI corner (tt, ss)    -> build/pnr/<corner>/
 #
-# Cells come from build/cells/<cell>/ (make cells) and Liberty from cells/detff/. To build the flow
+# Cells: every cell `slf cell` makes (flow/cells.py list --generated; the top Makefile's CELLS), from
+# build/cells/<cell>/ (make cells); Liberty from cells/detff/. To build the flow
 # on stand-in views: make -f mk/pnr.mk block sta PNR_CELL_DIR=/tmp/x PNR_LIB_DIR=/tmp/x PNR_DIR=build/pnr_x
 # Every step appends "<step> <seconds>" to $(PNR_DIR)/runtimes.txt. At most 2 threads per tool.
 #
@@ -25,7 +26,8 @@ PNR_THREADS   ?= 2
 PNR_DIR       ?= build/pnr
 PNR_TOP       ?= shiftreg16
 PNR_VERILOG   ?= flow/pnr/shiftreg16.v
-PNR_CELLS     := detff tap fill
+CELLS         ?= $(shell $(PYTHON) flow/cells.py list --generated)
+PNR_CELLS     := $(CELLS)
 PNR_CELL_DIR  ?= build/cells
 PNR_LIB_DIR   ?= cells/detff
 PNR_TECH_LEF  ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef

@@ -13,19 +13,22 @@
 #   make taprow     rows at the spec's tap_spacing_sites (must pass) and one site more (must fail LU)
 #   make signoff-cases  damaged copies (tests/cases/signoff/damage_cases.json) -> build/signoff/cases/,
 #                   and every gate they use on the undamaged cells -> build/signoff/baseline/
-# Cells come from $(SIGNOFF_CELL_DIR)/<cell>/<cell>.{gds,mag,lef} (make cells). Tools use <= 2 threads.
+# Cells: every cell `slf cell` makes (flow/cells.py list --generated; the top Makefile's CELLS), views
+# from $(SIGNOFF_CELL_DIR)/<cell>/<cell>.{gds,mag,lef} (make cells). Tools use <= 2 threads.
 # Each target exits non-zero when its verdict fails; the verdict JSONs are what tests read.
 
 PDK_ROOT          ?= /opt/pdk
 PYTHON            ?= python3
 KLAYOUT_PY        ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-SIGNOFF_CELLS     ?= detff tap fill
+CELLS             ?= $(shell $(PYTHON) flow/cells.py list --generated)
+SIGNOFF_CELLS     ?= $(CELLS)
 SIGNOFF_CELL_DIR  ?= build/cells
 SIGNOFF_SCHEM_DIR ?= cells
 SIGNOFF_DIR       ?= build/signoff
 SIGNOFF_THREADS   ?= 2
 
-SIGNOFF = PDK_ROOT=$(PDK_ROOT) SLF_THREADS=$(SIGNOFF_THREADS) OMP_NUM_THREADS=1 \
+SIGNOFF = test -n "$(SIGNOFF_CELLS)" || { echo "mk/signoff.mk: no cells (flow/cells.py list --generated)" >&2; exit 1; }; \
+          PDK_ROOT=$(PDK_ROOT) SLF_THREADS=$(SIGNOFF_THREADS) OMP_NUM_THREADS=1 \
           $(KLAYOUT_PY) flow/signoff/signoff.py
 SIGNOFF_ARGS = --cells $(SIGNOFF_CELLS) --cell-dir $(SIGNOFF_CELL_DIR) --schematic-dir $(SIGNOFF_SCHEM_DIR)
 

@@ -1,5 +1,7 @@
 """Shared by tests/test_signoff_*.py: paths, running flow/signoff/signoff.py, reading verdicts.
 
+Cells: every cell `slf cell` makes (flow/cells.py, cell.yaml `generated: true`); LOGIC those of kind
+sequential or combinational.
 Environment: SLF_SIGNOFF_CELL_DIR   cells' views (default build/cells; made with build/bin/slf if missing)
              SLF_SIGNOFF_SCHEM_DIR  schematics (default cells/)
              KLAYOUT_PY / PYTHON_EXE  Python with the klayout module (default /opt/eda/bin/python3)
@@ -10,10 +12,16 @@ import json
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
+from conftest import GENERATED, cell_data  # noqa: F401  (the cells' data, flow/cells.py)
+
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["detff", "tap", "fill"]
+CELLS = GENERATED                      # every cell `slf cell` makes
+LOGIC = [c for c in CELLS if cell_data.load(c)["kind"] in cell_data.LOGIC]
+sys.path.insert(0, str(ROOT / "flow" / "signoff"))
+import cases as signoff_cases  # noqa: E402  (flow/signoff/cases.py)
 CELL_DIR = Path(os.environ.get("SLF_SIGNOFF_CELL_DIR", str(ROOT / "build" / "cells")))
 SCHEM_DIR = Path(os.environ.get("SLF_SIGNOFF_SCHEM_DIR", str(ROOT / "cells")))
 KLAYOUT_PY = os.environ.get("KLAYOUT_PY") or os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"

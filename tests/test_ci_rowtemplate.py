@@ -21,11 +21,12 @@ import pytest
 import yaml
 
 from ci_common import ROOT, lef_macro, lef_size, replace_once
+from conftest import GENERATED
 
 TRACKS, TRACK_PITCH, SITE_W, RAIL_W = 7, 0.34, 0.46, 0.48       # the brief's row.template
 ROW_H = round(TRACKS * TRACK_PITCH, 6)
 CELL_LEFS = sorted((ROOT / "cells").glob("*/*.lef"))
-CELLS = [p.stem for p in CELL_LEFS]
+CELLS = GENERATED   # every cell `slf cell` makes, from the cells' data (flow/cells.py)
 EPS = 1e-6
 
 
@@ -68,8 +69,10 @@ def test_spec_row_is_the_brief_row():
 
 
 def test_every_cell_has_a_lef():
+    """A committed LEF for every generated cell, and none for a cell that is not generated."""
     assert set(CELLS) >= {"detff", "tap", "fill"}
     assert all(p.parent.name == p.stem for p in CELL_LEFS), CELL_LEFS
+    assert sorted(p.stem for p in CELL_LEFS) == sorted(CELLS)
 
 
 @pytest.mark.parametrize("cell", CELLS)

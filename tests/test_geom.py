@@ -7,9 +7,9 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import GENERATED, ROOT
 
-CELLS = ["detff", "tap", "fill"]
+CELLS = GENERATED   # every cell `slf cell` makes, from the cells' data (flow/cells.py)
 
 
 def run(args, **kw):

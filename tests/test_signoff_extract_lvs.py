@@ -1,9 +1,17 @@
 """Extraction and LVS gates (flow/signoff): Magic LVS netlist + R+C netlists at ngspice() /
 ngspice(hrhc) / ngspice(lrlc), each loading in ngspice with the combined model library (tt) and
-reporting every device's w/l = netlist um * 1e-6; netgen LVS against cells/<cell>/<cell>.spice."""
+reporting every device's w/l = netlist um * 1e-6; netgen LVS against cells/<cell>/<cell>.spice.
+Every logic cell's schematic with its data's two inputs exchanged (tests/cases/swap_cases.py) must not
+match the true schematic."""
+import shutil
+import subprocess
+
 import pytest
 
-from signoff_common import CELLS, RUN_ROOT, ensure_cells, run_signoff, short, verdict
+from conftest import load_file
+from signoff_common import CELLS, KLAYOUT_PY, ROOT, RUN_ROOT, cell_data, ensure_cells, run_signoff, short, verdict
+
+swap_cases = load_file("swap_cases", ROOT / "tests" / "cases" / "swap_cases.py")
 
 RUN = RUN_ROOT / "extract_lvs"
 
@@ -21,7 +29,7 @@ def test_extraction(flow, cell):
     v = verdict(flow / "extract" / f"{cell}.json")
     assert v["pass"], short(v)
     if v["netlists"]["lvs"]["devices"] == 0:  # tap, fill: LVS netlist only
-        assert cell in ("tap", "fill") and "rc_skipped" in v and set(v["netlists"]) == {"lvs"}
+        assert cell_data.load(cell)["kind"] == "physical" and "rc_skipped" in v and set(v["netlists"]) == {"lvs"}
         return
     for tag in ("lvs", "rc_nom", "rc_max", "rc_min"):
         assert v["netlists"][tag]["subckt"] == cell
@@ -78,3 +86,30 @@ def test_lvs_property_limit(flow, tmp_path, dev, prop, was, value, ok):
         pm = v["property_mismatches"]
         assert len(pm) == 1 and pm[0]["property"] == prop, short(pm)
         assert float(pm[0]["schematic"]) == float(value) and float(pm[0]["layout"]) == float(was), short(pm)
+
+
+def lvs_netlists(tmp_path, layout, schematic, cell):
+    """flow/signoff/lvs.py on two netlists (the first copied to tmp: netgen compares two files)."""
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    lay = tmp_path / "layout.spice"
+    shutil.copy(layout, lay)
+    out = tmp_path / "lvs.json"
+    subprocess.run([KLAYOUT_PY, str(ROOT / "flow" / "signoff" / "lvs.py"), "--layout", str(lay), "--schematic",
+                    str(schematic), "--cell", cell, "--out", str(out), "--run", str(tmp_path / "run")],
+                   cwd=ROOT, check=False, stdin=subprocess.DEVNULL, capture_output=True)
+    return verdict(out)
+
+
+@pytest.mark.parametrize("cell", swap_cases.cells())
+def test_lvs_swapped_schematic_fails(tmp_path, cell):
+    """The cell's schematic with the two inputs of its data's damage.swap exchanged (for mux4 the select
+    S0 and the data input A0, fault.mux4pins) against the true schematic: a pin mismatch, on those two
+    pins, and nothing else; a copy of the true schematic matches (the other side)."""
+    sch = ROOT / "cells" / cell / f"{cell}.spice"
+    a, b = swap_cases.swap_pair(cell)
+    v = lvs_netlists(tmp_path / "swapped", ROOT / "tests" / "cases" / swap_cases.file_name(cell), sch, cell)
+    assert not v["pass"] and v["kinds"] == ["pin mismatch"], short(v)
+    mism = [r for r in v["reasons"] if "**Mismatch**" in r]
+    assert mism and all({x.strip("|") for x in r.split()[:2]} == {a, b} for r in mism), mism
+    ok = lvs_netlists(tmp_path / "true", sch, sch, cell)
+    assert ok["pass"] and ok["matched_uniquely"] and not ok["kinds"], short(ok)

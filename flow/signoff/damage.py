@@ -29,15 +29,17 @@
         of the layer fell below --min-width / --space (default 0.14).
   damage.py nocontact --gds C.gds --out X.gds
         remove the only licon of one poly gate node (LVS must fail; the node floats).
-  damage.py swaplabels --gds C.gds --out X.gds [--a D --b CLK]
+  damage.py swaplabels --gds C.gds --out X.gds --a D --b CLK
         swap the text of two pin labels (LVS must fail).
-  damage.py cutlane --gds C.gds --out X.gds [--index 4]
+  damage.py cutlane --gds C.gds --out X.gds --index 2
         cut an inner node: of the li1 islands that run the cell's height (output lanes tying n to p)
         and carry no pin label, take the --index-th from the left and remove a 0.2 um band across its
         middle, so its nfet and pfet sides part (LVS must fail).
-  damage.py lefmove --lef C.lef --out X.lef [--pin D] [--dx 0.46] [--dy 0]
+  damage.py lefmove --lef C.lef --out X.lef --pin D [--dx 0.46] [--dy 0]
         move every RECT of one LEF pin by (dx, dy) um (the LEF-vs-layout check must fail; 0 must pass).
-Every mode prints a JSON line describing what it changed.
+Every mode prints a JSON line describing what it changed. The pins and the lane of a cell's cases
+come from its data (cells/<cell>/cell.yaml `damage`, through flow/signoff/cases.py); there are no
+defaults for them here.
 """
 import argparse
 import json
@@ -468,13 +470,16 @@ def main(argv=None):
     ap.add_argument("--via")
     ap.add_argument("--keep", nargs="*")
     ap.add_argument("--min-width", type=float)
-    ap.add_argument("--a", default="D")
-    ap.add_argument("--b", default="CLK")
-    ap.add_argument("--pin", default="D")
+    ap.add_argument("--a")
+    ap.add_argument("--b")
+    ap.add_argument("--pin")
     ap.add_argument("--dx", type=float, default=0.46)
     ap.add_argument("--dy", type=float, default=0.0)
-    ap.add_argument("--index", type=int, default=4)
+    ap.add_argument("--index", type=int)
     a = ap.parse_args(argv)
+    for mode, keys in (("swaplabels", ("a", "b")), ("lefmove", ("pin",)), ("cutlane", ("index",))):
+        if a.mode == mode and any(getattr(a, k) is None for k in keys):
+            ap.error("%s needs %s" % (mode, " ".join("--" + k for k in keys)))
     if a.mode == "space":
         a.layer = a.layer or "67/20"
         r = do_space(a)

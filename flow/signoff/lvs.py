@@ -4,7 +4,8 @@
 usage: lvs.py --layout build/cells/detff/ext/detff.lvs.spice --schematic cells/detff/detff.spice
               --cell detff --out verdict.json [--run DIR] [--schematic-cell NAME]
 Runs netgen -batch lvs "<layout> <cell>" "<schematic> <cell>" flow/signoff/netgen_setup.tcl report.txt -json
-(netgen_setup.tcl = kit sky130A_setup.tcl + our own tap/fill cells ignored as subcells).
+(netgen_setup.tcl = kit sky130A_setup.tcl + our own physical cells ignored as subcells).
+The physical cells of the cells' data (tap, fill) are ignored as subcells (SLF_LVS_IGNORE).
 netgen exits 0 whether or not the circuits match; the verdict is read from the report:
 pass = the top comparison ends with 'Circuits match uniquely.' and the report has no
 'Property errors', no 'failed pin matching', no 'Netlists do not match' and no pin mismatch.
@@ -106,6 +107,14 @@ def classify(txt):
     return [k for k in KINDS if k in kinds], props
 
 
+def physical_cells():
+    """Our cells without devices (kind physical in their data, flow/cells.py): netgen ignores them as
+    subcells, as the kit setup does its own tap and fill cells."""
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(sflib.HERE)), "flow"))
+    import cells as cell_data
+    return cell_data.names(kinds=["physical"])
+
+
 def lvs(layout, schematic, cell, out, run_dir=None, schem_cell=None, allow_shorts=()):
     layout, schematic, out = sflib.absp(layout), sflib.absp(schematic), sflib.absp(out)
     run_dir = sflib.mkdir(sflib.absp(run_dir or os.path.splitext(out)[0] + ".lvs"))
@@ -118,7 +127,7 @@ def lvs(layout, schematic, cell, out, run_dir=None, schem_cell=None, allow_short
     cmd = [sflib.NETGEN, "-batch", "lvs", "%s %s" % (layout, cell), "%s %s" % (schematic, scell),
            os.path.join(sflib.HERE, "netgen_setup.tcl"), report, "-json"]
     rc, secs = sflib.run(cmd, os.path.join(run_dir, "netgen.log"), cwd=run_dir,
-                         env={"SLF_LVS_TOP1": cell, "SLF_LVS_TOP2": scell})
+                         env={"SLF_LVS_TOP1": cell, "SLF_LVS_TOP2": scell, "SLF_LVS_IGNORE": " ".join(physical_cells())})
     v = {"tool": "netgen", "layout": layout, "schematic": schematic, "cell": cell, "seconds": secs,
          "returncode": rc, "report": report, "command": cmd}
     nodev = devless(layout, schematic, allow_shorts)

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Sign-off gates on our cells (run with $KLAYOUT_PY: KLayout Python + Magic + netgen + ngspice).
 
-  signoff.py drc     [--cells detff tap fill] [--cell-dir build/cells] [--run build/signoff/drc]
+  Cells: --cells, default every cell `slf cell` makes (flow/cells.py list --generated); the row's tap
+  and fill cells are the spec's (cells.tap, cells.fill).
+  signoff.py drc     [--cells ...] [--cell-dir build/cells] [--run build/signoff/drc]
       per cell: KLayout DRC of the bare cell; Magic full DRC + KLayout DRC of
         wrap_<cell>  = tap | cell | tap (abutted), and
         array_<cell> = 3 rows, 2nd row flipped in y (rails shared), rows ARRAY_ROWS (Cx = flipped in x;
@@ -16,10 +18,12 @@
                                       -> <run>/<cell>.json (default run build/signoff/views)
   signoff.py xor     [--cells ...]  XOR guard (copy = XOR fraction <= 0.2) against every
                                     sky130_fd_sc_hd cell -> <run>/xor.json
-  signoff.py taprow  [--sites N]    (default spec tap_spacing_sites) rows at N and N+1 sites
-                                      -> <run>/taprow_<N>.json, taprow_<N+1>.json (default build/signoff/taprow)
+  signoff.py taprow  [--sites N]    (default spec tap_spacing_sites) per logic cell, rows of it at N and
+                                    N+1 sites -> <run>/<cell>/taprow_<N>.json, taprow_<N+1>.json and
+                                    <run>/taprow_<cell>.json (default build/signoff/taprow)
   signoff.py case    --name NAME [--cases tests/cases/signoff/damage_cases.json]
-      make the damaged copy with damage.py, run its gate, compare with the expectation
+      make the damaged copy with damage.py, run its gate, compare with the expectation; the cases are
+      those of cases.py (every logic cell's per-cell cases, made from its data, and the one-cell cases)
                                       -> <run>/<name>.json (default build/signoff/cases)
   signoff.py baseline [--cases ...]  every (cell, layout, gate) of the cases on the undamaged cells
                                       -> <run>/<cell>_<layout>_<gate>.json (default build/signoff/baseline)
@@ -31,6 +35,7 @@ import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cases as x_cases  # noqa: E402
 import extract as x_extract  # noqa: E402
 import klayout_drc  # noqa: E402
 import layouts  # noqa: E402
@@ -42,7 +47,8 @@ import sflib  # noqa: E402
 import xor_guard  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(sflib.HERE))
-CELLS = ["detff", "tap", "fill"]
+cell_data = x_cases.cell_data  # flow/cells.py
+CELLS = cell_data.names(generated=True)
 
 
 # The abutment array: three mirrored rows, each offset against the next by fill cells, with a copy
@@ -53,17 +59,22 @@ def cell_file(cell_dir, cell, ext):
     return os.path.join(cell_dir, cell, cell + ext)
 
 
-def spec_tap_sites():
-    sys.path.insert(0, os.path.join(ROOT, "flow"))
-    import spec  # flow/spec.py
-    return int(spec.load()["tap_spacing_sites"])
+def spec():
+    import spec as slf_spec  # flow/spec.py (on sys.path through cases.py)
+    return slf_spec.load()
+
+
+def row_cells():
+    """(tap cell, fill cell) of the row template, as the spec names them."""
+    s = spec()
+    return s["cells"]["tap"], s["cells"]["fill"][0]
 
 
 def drc_one(cell, cell_dir, run):
     d = sflib.mkdir(os.path.join(run, cell))
     gds = cell_file(cell_dir, cell, ".gds")
-    tap = cell_file(cell_dir, "tap", ".gds")
-    fill = cell_file(cell_dir, "fill", ".gds")
+    tap = cell_file(cell_dir, row_cells()[0], ".gds")
+    fill = cell_file(cell_dir, row_cells()[1], ".gds")
     res = {"cell": cell, "gds": gds, "checks": {}}
     t0 = time.time()
     for need in (gds, tap, fill):
@@ -109,7 +120,8 @@ def run_gate(cell, layout, gate, cdir, schem_dir, d):
     if layout == "wrap":
         top = "wrap_" + cell
         path = os.path.join(d, top + ".gds")
-        layouts.main(["wrap", "--cell", gds, "--tap", cell_file(cdir, "tap", ".gds"), "--out", path, "--top", top])
+        layouts.main(["wrap", "--cell", gds, "--tap", cell_file(cdir, row_cells()[0], ".gds"), "--out", path,
+                      "--top", top])
         gds = path
     elif layout != "cell":
         raise SystemExit("unknown layout %s" % layout)
@@ -184,7 +196,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("gate", choices=["drc", "extract", "lvs", "views", "xor", "taprow", "case", "baseline"])
     ap.add_argument("--name", nargs="*")
-    ap.add_argument("--cases", default=os.path.join(ROOT, "tests", "cases", "signoff", "damage_cases.json"))
+    ap.add_argument("--cases", default=str(x_cases.CASES_FILE))
     ap.add_argument("--cells", nargs="+", default=CELLS)
     ap.add_argument("--cell-dir", default=os.path.join(ROOT, "build", "cells"))
     ap.add_argument("--schematic-dir", default=os.path.join(ROOT, "cells"))
@@ -218,8 +230,8 @@ def main(argv=None):
                 x_extract.extract(gds, c, os.path.join(cell_dir, c, "ext"), os.path.join(run, c, "extract"),
                                   sim=False, only=("lvs",))
             sch = os.path.join(a.schematic_dir, c, c + ".spice")
-            # a well tap exists to tie the wells to the rails: those two shorts are its function
-            allow = [("VPB", "VPWR"), ("VNB", "VGND")] if c == "tap" else []
+            # the shorts a cell makes on purpose (a well tap ties the wells to the rails): its data's ties
+            allow = [tuple(pair) for pair in cell_data.load(c).get("ties", [])]
             r = x_lvs.lvs(lay, sch, c, os.path.join(run, c + ".json"), os.path.join(run, c), allow_shorts=allow)
             ok &= r["pass"]
             print("lvs %s: %s %s" % (c, "PASS" if r["pass"] else "FAIL", "; ".join(r["reasons"][:5])))
@@ -243,8 +255,7 @@ def main(argv=None):
         ok = r["pass"]
         print("xor guard: %s copies %s %s" % ("PASS" if ok else "FAIL", r["copies"], r["errors"]))
     elif a.gate == "case":
-        import json
-        cases = json.load(open(a.cases))["cases"]
+        cases = x_cases.cases(a.cells, a.cases)
         names = a.name or [c["name"] for c in cases]
         for nm in names:
             case = [c for c in cases if c["name"] == nm]
@@ -256,32 +267,43 @@ def main(argv=None):
             print("case %-40s %s expect=%s rules=%s %s" % (nm, "as expected" if r["pass"] else "NOT AS EXPECTED",
                   case[0]["expect"], r.get("rules"), (r.get("reason_text") or r.get("error") or "")[:200]))
     elif a.gate == "baseline":
-        import json
-        cases = json.load(open(a.cases))["cases"]
+        cases = x_cases.cases(a.cells, a.cases)
         for nm, r in run_baseline(cases, cell_dir, sflib.absp(a.schematic_dir), run).items():
             ok &= r["pass"]
             print("baseline %-28s %s %s" % (nm, "PASS" if r["pass"] else "FAIL", r["rules"] or r["gate_verdict"].get("reasons")
                                             or r["gate_verdict"].get("errors") or ""))
     elif a.gate == "taprow":
-        import json
-        import taprow
-        n = a.sites if a.sites is not None else spec_tap_sites()
-        res = {"sites": n}
-        for k, key in ((n, "at_limit"), (n + 1, "past_limit")):
-            out = os.path.join(run, "taprow_%d.json" % k)
-            sys.argv = ["taprow.py", "--cell", cell_file(cell_dir, "detff", ".gds"), "--tap",
-                        cell_file(cell_dir, "tap", ".gds"), "--fill", cell_file(cell_dir, "fill", ".gds"),
-                        "--sites", str(k), "--out", out]
-            taprow.main()
-            res[key] = json.load(open(out))
-        past = res["past_limit"]
-        res["pass"] = bool(res["at_limit"]["pass"] and not past["pass"] and past["complete"]
-                           and past["lu"] and not past["other"])
-        sflib.write_json(os.path.join(run, "taprow.json"), res)
-        ok = res["pass"]
-        print("taprow: %s (N=%d %s, N+1 %s)" % ("PASS" if ok else "FAIL", n,
-              "passes" if res["at_limit"]["pass"] else "FAILS", "fails LU" if past["lu"] else "does not fail LU"))
+        n = a.sites if a.sites is not None else int(spec()["tap_spacing_sites"])
+        logic = [c for c in a.cells if cell_data.load(c)["kind"] in cell_data.LOGIC]
+        if not logic:
+            raise SystemExit("taprow: no logic cell among %s" % a.cells)
+        for c in logic:
+            res = taprow_one(c, n, cell_dir, sflib.mkdir(os.path.join(run, c)))
+            sflib.write_json(os.path.join(run, "taprow_%s.json" % c), res)
+            ok &= res["pass"]
+            past = res["past_limit"]
+            print("taprow %s: %s (N=%d %s, N+1 %s)" % (c, "PASS" if res["pass"] else "FAIL", n,
+                  "passes" if res["at_limit"]["pass"] else "FAILS", "fails LU" if past["lu"] else "does not fail LU"))
     return 0 if ok else 1
+
+
+def taprow_one(cell, n, cell_dir, run):
+    """Rows of `cell` with taps n sites apart (must pass Magic full DRC) and n + 1 apart (must fail
+    with latch-up only)."""
+    import json
+    import taprow
+    tap, fill = row_cells()
+    res = {"cell": cell, "sites": n}
+    for k, key in ((n, "at_limit"), (n + 1, "past_limit")):
+        out = os.path.join(run, "taprow_%d.json" % k)
+        sys.argv = ["taprow.py", "--cell", cell_file(cell_dir, cell, ".gds"), "--tap", cell_file(cell_dir, tap, ".gds"),
+                    "--fill", cell_file(cell_dir, fill, ".gds"), "--sites", str(k), "--out", out]
+        taprow.main()
+        res[key] = json.load(open(out))
+    past = res["past_limit"]
+    res["pass"] = bool(res["at_limit"]["pass"] and not past["pass"] and past["complete"]
+                       and past["lu"] and not past["other"])
+    return res
 
 
 if __name__ == "__main__":

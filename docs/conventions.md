@@ -4,7 +4,7 @@
 | path | owner area | what |
 |---|---|---|
 | `src/<module>/` | geom | C++17 core (`geom`, `tech`, `gds`, `mag`, `lef`, `cells`, `cli`); one binary `slf` |
-| `cells/<cell>/` | cells | every view of one cell: README.md, `<cell>.spice` (hand-written schematic), `<cell>.v`, `<cell>.lef` (committed copy), `<cell>__tt.lib`, `<cell>__ss.lib` |
+| `cells/<cell>/` | cells | every view of one cell: README.md, `cell.yaml` (its data: kind, pins, function or clock, `generated`, damage data; `flow/cells.py`), `<cell>.spice` (hand-written schematic), `<cell>.v`, `<cell>.lef` (committed copy), `<cell>__tt.lib`, `<cell>__ss.lib` |
 | `spec/slicefabric.yaml` | flow | the one spec file: corners, RC pairs, derates, limits, SDC figures, tap spacing |
 | `flow/signoff/` | flow | Magic DRC / KLayout DRC / extraction / netgen LVS / XOR scripts |
 | `flow/pnr/` | flow | OpenROAD + OpenSTA scripts for the test block |
@@ -20,8 +20,11 @@
 ## Interfaces
 - `build/bin/slf cell <name> --out DIR` writes `DIR/<name>.gds`, `DIR/<name>.mag`, `DIR/<name>.lef`.
   `make cells` writes them to `build/cells/<name>/`.
-- Cells: `detff` (pins CLK D Q VPWR VGND VPB VNB), `tap` (VPWR VGND VPB VNB), `fill` (VPWR VGND VPB VNB).
-  SPICE port order: `.subckt detff CLK D VGND VNB VPB VPWR Q`.
+- Cells: every cell list (Makefile `CELLS`, `mk/*.mk`, `flow/signoff`, the spec's `library_cells`, the
+  tests) is `python3 flow/cells.py list --generated`: the cells whose `cells/<cell>/cell.yaml` says
+  `generated: true`, which must be exactly the cells `slf list` names (`tests/test_ci_cells.py`). A new
+  cell is a generator, a schematic, a Verilog model and its `cell.yaml`; every gate takes it from there.
+  Pins and SPICE port order are each cell's `.subckt` line (detff: `CLK D VGND VNB VPB VPWR Q`).
 - Extracted netlists (flow/signoff): `build/cells/<cell>/ext/<cell>.lvs.spice` (devices only),
   `build/cells/<cell>/ext/<cell>.rc_nom.spice` (R+C, extract style ngspice()) and
   `build/cells/<cell>/ext/<cell>.rc_max.spice` (R+C, style ngspice(hrhc)), `...rc_min.spice` (lrlc).

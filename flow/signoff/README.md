@@ -1,7 +1,8 @@
 # flow/signoff -- cell sign-off scripts
 
 Run through `mk/signoff.mk` (`make drc extract lvs views xorguard taprow signoff-cases`) or
-`$KLAYOUT_PY flow/signoff/signoff.py <gate>`; tests: `tests/test_signoff_*.py`. Every gate writes a
+`$KLAYOUT_PY flow/signoff/signoff.py <gate>`; tests: `tests/test_signoff_*.py`. The cells are every
+cell `slf cell` makes (`flow/cells.py list --generated`). Every gate writes a
 JSON verdict with `pass`; no tool's exit code is used as a verdict.
 
 | script | what |
@@ -10,12 +11,13 @@ JSON verdict with `pass`; no tool's exit code is used as a verdict.
 | `klayout_drc.py` | kit `sky130A_mr.drc`, `-rd feol=1 beol=1 offgrid=1 floating_met=1 thr=2 top_cell=`, absolute paths; parses the .lyrdb; fails if the report is missing or a rule group did not run; also fails pin shapes (dt 16) not on drawing (dt 20): the deck reads dt 20 only |
 | `layouts.py` | test layouts from the cells' GDS: `wrap` (tap/cell/tap), `array` (3 rows, 2nd flipped in y, T,C,Cx,F,T), `taprow` |
 | `extract.py` + `magic_extract.tcl` | `<cell>.lvs.spice` (ext2spice lvs) and R+C `rc_nom` ngspice(), `rc_max` ngspice(hrhc), `rc_min` ngspice(lrlc); checks: same devices in all four, w/l in um, equal to the gates drawn in the GDS, each RC netlist loads in ngspice with `combined/sky130.lib.spice tt` and ngspice reads back w,l = netlist x 1e-6 |
-| `lvs.py` + `netgen_setup.tcl` | netgen with the kit setup plus our `tap`/`fill` ignored as subcells; pass = `Final result: Circuits match uniquely.`, no property errors, no pin mismatch (report and -json); device-less cells: port names, Magic-reported port shorts must be allowed (tap: VPB=VPWR, VNB=VGND); a failure is named by `kinds` (net count / device count / pin / property / net mismatch) and `property_mismatches` |
+| `lvs.py` + `netgen_setup.tcl` | netgen with the kit setup plus our `tap`/`fill` ignored as subcells; pass = `Final result: Circuits match uniquely.`, no property errors, no pin mismatch (report and -json); device-less cells: port names, Magic-reported port shorts must be allowed (the cell data's `ties`; tap: VPB=VPWR, VNB=VGND); a failure is named by `kinds` (net count / device count / pin / property / net mismatch) and `property_mismatches` |
 | `lefcheck.py` | LEF pin RECTs == GDS pin shapes (dt 16, pwell 122/16) carrying the pin's label, per layer (XOR); SIZE == prBoundary/areaid extent; origin |
 | `magview.py` + `magview.tcl` | Magic `load`s the .mag, `gds write`; XOR with our GDS on diff, tap, poly, licon1, li1, mcon, met1, via, met2, nwell, areaid.sc, prBoundary, pin shapes; labels; nsdm/psdm/npc/hvtp reported apart |
 | `xor_guard.py` | diff/tap/poly/met1 of each cell vs every sky130_fd_sc_hd cell: a copy when XOR area / both cells' area <= 0.2 at the same origin or with a bbox corner (all layers, or one layer's) aligned in R0/MX/MY/R180; area-difference lower bound skips most kit cells (threshold and bound justified in the script) |
 | `damage.py` | damaged copies for the cases in `tests/cases/signoff/damage_cases.json`: spacing (`space`), width (`spur`, `implant`), enclosure (`enclose`), cut gate contact, swapped labels, cut inner node, moved LEF pin; `signoff.py case` runs each through its gate, `signoff.py baseline` runs the undamaged cells through every (layout, gate) the cases use |
-| `taprow.py` | rows with taps N sites apart (centre to centre), Magic full DRC; `--sweep LO HI` measures the LU threshold |
+| `cases.py` | the case list: the `per_cell` templates made for every generated logic cell from its data (`cell.yaml` `damage`: the swapped pair, the LEF pin, the inner lane), plus the one-cell limit cases; `list [--all]` shows them (`--all`: also of cells not generated yet) |
+| `taprow.py` | rows of a cell with taps N sites apart (centre to centre), Magic full DRC; `signoff.py taprow` runs it for every logic cell at the spec's N (must pass) and N + 1 (must fail latch-up only); `--sweep LO HI` measures the LU threshold |
 
 ## Measured facts (Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8, ngspice 45)
 - Magic latch-up reach on our rows: a diffusion 14.95 um from the nearest tap-contact centre passes,
