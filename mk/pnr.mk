@@ -6,7 +6,8 @@
 #   make sta     OpenRCX extraction + OpenSTA sign-off per CI corner (tt, ss)    -> build/pnr/<corner>/
 #
 # Cells: every cell `slf cell` makes (flow/cells.py list --generated; the top Makefile's CELLS), from
-# build/cells/<cell>/ (make cells); Liberty from cells/detff/. To build the flow
+# build/cells/<cell>/ (make cells); the Liberty of every logic cell among them from cells/<cell>/
+# (or every one from the folder PNR_LIB_DIR names). To build the flow
 # on stand-in views: make -f mk/pnr.mk block sta PNR_CELL_DIR=/tmp/x PNR_LIB_DIR=/tmp/x PNR_DIR=build/pnr_x
 # Every step appends "<step> <seconds>" to $(PNR_DIR)/runtimes.txt. At most 2 threads per tool.
 #
@@ -29,12 +30,15 @@ PNR_VERILOG   ?= flow/pnr/shiftreg16.v
 CELLS         ?= $(shell $(PYTHON) flow/cells.py list --generated)
 PNR_CELLS     := $(CELLS)
 PNR_CELL_DIR  ?= build/cells
-PNR_LIB_DIR   ?= cells/detff
+PNR_LIB_DIR   ?=
+PNR_LOGIC_CELLS ?= $(filter $(PNR_CELLS),$(shell $(PYTHON) flow/cells.py list --kind sequential combinational))
+# a logic cell's Liberty at a corner: $(call pnr_lib,CELL,CORNER)
+pnr_lib = $(or $(PNR_LIB_DIR),cells/$(1))/$(1)__$(2).lib
 PNR_TECH_LEF  ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 PNR_SITE_LEF  ?= cells/slf_site.lef
 PNR_CELL_LEFS ?= $(foreach c,$(PNR_CELLS),$(PNR_CELL_DIR)/$(c)/$(c).lef)
 PNR_CELL_GDS  ?= $(foreach c,$(PNR_CELLS),$(PNR_CELL_DIR)/$(c)/$(c).gds)
-PNR_CELL_SPICE ?= $(wildcard $(foreach c,$(PNR_CELLS),cells/$(c)/$(c).spice))
+PNR_CELL_SPICE ?= $(foreach c,$(PNR_CELLS),cells/$(c)/$(c).spice)
 PNR_CORNERS   ?= $(shell $(PYTHON) flow/spec.py ci-corners 2>/dev/null)
 
 PNR_TIMED = flow/pnr/timed.sh $(PNR_DIR)/runtimes.txt
@@ -120,10 +124,10 @@ $(PNR_RCXS): $(PNR_DIR)/%/rcx.ok: $(PNR_DIR)/pnr.ok $(PNR_DIR)/%.spec.tcl flow/p
 
 # STA fails (exit 1) when slack < 0 or a limit is broken; the verdict file is written first
 $(PNR_STAS): $(PNR_DIR)/%/sta.ok: $(PNR_DIR)/%/rcx.ok $(PNR_DIR)/%.sdc $(PNR_DIR)/%.spec.tcl \
-  flow/pnr/sta.tcl flow/pnr/common.tcl $(PNR_LIB_DIR)/detff__%.lib
+  flow/pnr/sta.tcl flow/pnr/common.tcl $(foreach c,$(PNR_LOGIC_CELLS),$(call pnr_lib,$(c),%))
 	@rm -rf $(call pnr_out_sta,$*)
 	$(PNR_TIMED) sta_$* $(PNR_DIR)/sta_$*.log SLF_OUT=$(PNR_DIR) SLF_SPEC_TCL=$(PNR_DIR)/$*.spec.tcl \
-	  SLF_LIB=$(PNR_LIB_DIR)/detff__$*.lib SLF_TOP=$(PNR_TOP) $(STA) -no_init -no_splash -exit flow/pnr/sta.tcl
+	  SLF_LIB="$(foreach c,$(PNR_LOGIC_CELLS),$(call pnr_lib,$(c),$*))" SLF_TOP=$(PNR_TOP) $(STA) -no_init -no_splash -exit flow/pnr/sta.tcl
 	@grep -E "wns|verdict|fail=" $(PNR_DIR)/$*/sta_verdict.txt
 	@touch $@
 

@@ -17,6 +17,7 @@ from pathlib import Path
 import pytest
 
 import pnr_flow
+from conftest import GENERATED
 from pnr_flow import CASES, ROOT, kv, need
 
 import check_taps  # flow/pnr
@@ -155,7 +156,7 @@ def _copy_run(run, name):
 
 def _cell_gds(first):
     cells = ROOT / "build" / "cells"
-    return "PNR_CELL_GDS=" + " ".join(map(str, [first] + [need(cells / c / f"{c}.gds") for c in ("tap", "fill")]))
+    return "PNR_CELL_GDS=" + " ".join(map(str, [first] + [need(cells / c / f"{c}.gds") for c in GENERATED if c != "detff"]))
 
 
 def _assert_block_gates_fail(d, mk):
