@@ -39,7 +39,8 @@ a one-line error and nothing is written.
 ## Layout of the repository
 
 See `docs/conventions.md`: `src/<module>/` is the C++ core (`geom`, `tech`, `cell`, `gds`, `mag`,
-`lef`, `cells`, `cli`); `cells/<cell>/` holds each cell's committed views and README; `spec/slicefabric.yaml`
+`lef`, `cells`, `cli`); `cells/<cell>/` holds each cell's committed views, README and data (`cell.yaml`:
+every gate's list of cells is `python3 flow/cells.py list --generated`, the cells `slf cell` makes); `spec/slicefabric.yaml`
 is the one spec file; `flow/` the sign-off and place-and-route scripts; `sim/` and `char/` the
 ngspice benches and the characteriser; `tests/` the gates.
 
