@@ -100,15 +100,15 @@ def test_list_check_catches_a_cell_left_out(slf_list):
     lists = gate_lists()
     damaged = dict(lists, **{"make PNR_CELLS": [c for c in lists["make PNR_CELLS"] if c != "tap"]})
     assert list_errors(damaged, GENERATED, slf_list) == ["make PNR_CELLS leaves out tap"]
-    damaged = dict(lists, **{"spec library_cells": lists["spec library_cells"] + ["mux4"]})
-    assert list_errors(damaged, GENERATED, slf_list) == ["spec library_cells names mux4, not a generated cell"]
+    damaged = dict(lists, **{"spec library_cells": lists["spec library_cells"] + ["nocell"]})
+    assert list_errors(damaged, GENERATED, slf_list) == ["spec library_cells names nocell, not a generated cell"]
     damaged = dict(lists, **{"make CELLS": lists["make CELLS"] + ["detff"]})
     assert list_errors(damaged, GENERATED, slf_list) == [f"make CELLS names a cell twice: {damaged['make CELLS']}"]
-    assert list_errors(lists, GENERATED, slf_list + ["mux4"]) == \
-        ["slf list names mux4, whose data does not say generated: true"]
-    assert list_errors(lists, GENERATED + ["mux4"], slf_list) == \
-        ["mux4 says generated: true, slf list does not name it"] + \
-        [f"{where} leaves out mux4" for where in lists]
+    assert list_errors(lists, GENERATED, slf_list + ["nocell"]) == \
+        ["slf list names nocell, whose data does not say generated: true"]
+    assert list_errors(lists, GENERATED + ["nocell"], slf_list) == \
+        ["nocell says generated: true, slf list does not name it"] + \
+        [f"{where} leaves out nocell" for where in lists]
 
 
 def _generated_logic():
@@ -141,7 +141,8 @@ def test_cell_data_loads():
         assert (ROOT / "cells" / c / f"{c}.spice").is_file(), c
         if cell_data.load(c)["kind"] in cell_data.LOGIC:
             assert (ROOT / "cells" / c / f"{c}.v").is_file(), c
-    assert cell_data.names(kinds=["combinational"], generated=False) == ["mux4"]
+    assert cell_data.names(kinds=["combinational"], generated=False) == []
+    assert cell_data.names(kinds=["combinational"]) == ["mux4"]
     assert cell_data.load("tap")["ties"] == [["VPB", "VPWR"], ["VNB", "VGND"]]
 
 

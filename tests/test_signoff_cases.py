@@ -121,12 +121,11 @@ def test_cases_made_from_data_for_every_logic_cell(cell):
 
 
 def test_case_of_a_cell_not_generated_is_an_error(tmp_path):
-    """A one-cell case written for a cell that is not generated (mux4 today) is an error, never a case
-    left out in silence; a case name given twice is one too."""
+    """A one-cell case written for a cell that is not generated (here the made-up `nocell`) is an
+    error, never a case left out in silence; a case name given twice is one too."""
     d = json.loads(signoff_cases.CASES_FILE.read_text())
-    ungenerated = signoff_cases.cell_data.names(generated=False)
-    assert ungenerated
-    bad = dict(d, cases=d["cases"] + [dict(d["cases"][0], cell=ungenerated[0], name="x")])
+    assert "nocell" not in signoff_cases.cell_data.names(generated=True)
+    bad = dict(d, cases=d["cases"] + [dict(d["cases"][0], cell="nocell", name="x")])
     (tmp_path / "c.json").write_text(json.dumps(bad))
     with pytest.raises(signoff_cases.cell_data.CellDataError, match="not a generated cell"):
         signoff_cases.cases(path=tmp_path / "c.json")

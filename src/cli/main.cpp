@@ -44,7 +44,7 @@ const char* kUsage =
 const char* kCellUsage =
     "usage: slf cell NAME --out DIR [--pdk KIT]\n"
     "Generates leaf cell NAME on the slicefabric row template (2.38 um rows, 0.46 um site) and writes\n"
-    "its GDS, Magic .mag and LEF views into DIR (created if missing). Cells: detff, tap, fill.\n";
+    "its GDS, Magic .mag and LEF views into DIR (created if missing). Cells: `slf list`.\n";
 
 struct Fail : std::runtime_error {
   using std::runtime_error::runtime_error;
