@@ -17,7 +17,7 @@ from pathlib import Path
 import pytest
 
 import pnr_flow
-from conftest import GENERATED
+from conftest import GENERATED, cell_data
 from pnr_flow import CASES, ROOT, kv, need
 
 import check_taps  # flow/pnr
@@ -53,23 +53,30 @@ def test_route_finished_without_router_drc(run):
     assert not unrouted, f"nets without routing: {unrouted}"
 
 
-FLOP_PINS = {"D", "CLK", "Q"}
+# every logic cell's signal pins, from its data
+CELL_PINS = {c: set(d["inputs"]) | set(d["outputs"]) for c, d in
+             ((c, cell_data.load(c)) for c in GENERATED) if d["kind"] in cell_data.LOGIC}
 
 
 def pin_access_errors(text: str) -> list[str]:
     """pin_access.txt (flow/pnr/pnr.tcl, from the routed database) against the gate: every signal pin
-    of every instance of our cells has an access point on li1; D, CLK and Q of each of the 16 flops are
-    there; flops of both row orientations were reached."""
+    of every instance of our cells has an access point on li1; every signal pin of each logic cell's
+    instances is there (each logic cell placed at least once, the 16 flops all); flops of both row
+    orientations were reached."""
     rows = [ln.split() for ln in text.splitlines() if ln.strip() and not ln.startswith("#")]
     errors, pins = [], {}
     for inst, master, orient, pin, n, x, y, layer in rows:
         if int(n) < 1 or layer != "li1":
             errors.append(f"{inst}/{pin} ({master}, {orient}): {n} access points on {layer}")
         pins.setdefault((inst, master), set()).add(pin)
-    flops = {k: v for k, v in pins.items() if k[1] == "detff"}
+    for cell, want in sorted(CELL_PINS.items()):
+        insts = {k: v for k, v in pins.items() if k[1] == cell}
+        if not insts:
+            errors.append(f"no {cell} in the report")
+        errors += [f"{inst}: pins {sorted(v)}, not {sorted(want)}" for (inst, _), v in insts.items() if v != want]
+    flops = [k for k in pins if k[1] == "detff"]
     if len(flops) != 16:
         errors.append(f"{len(flops)} flops in the report, not 16")
-    errors += [f"{inst}: pins {sorted(v)}, not {sorted(FLOP_PINS)}" for (inst, _), v in flops.items() if v != FLOP_PINS]
     if {r[2] for r in rows if r[1] == "detff"} < {"R0", "MX"}:
         errors.append("flops of only one row orientation were reached")
     return errors
@@ -93,6 +100,10 @@ def _damage_pin_access(text: str, how: str) -> str:
         lines = [ln for ln in lines if not ln.startswith("r0 ")]
     elif how == "one_orientation":
         lines = [ln.replace(" MX ", " R0 ") for ln in lines]
+    elif how == "mux_pin_missing":
+        lines = [ln for ln in lines if not (ln.startswith("m0 ") and " S1 " in ln)]
+    elif how == "mux_missing":
+        lines = [ln for ln in lines if not ln.startswith("m0 ")]
     return "\n".join(lines) + "\n"
 
 
@@ -102,6 +113,8 @@ def _damage_pin_access(text: str, how: str) -> str:
     ("pin_missing", "r0: pins ['CLK', 'D'], not"),
     ("flop_missing", "15 flops in the report, not 16"),
     ("one_orientation", "only one row orientation"),
+    ("mux_pin_missing", "m0: pins ['A0', 'A1', 'A2', 'A3', 'S0', 'X'], not"),
+    ("mux_missing", "no mux4 in the report"),
 ])
 def test_pin_access_gate_cases(run, how, reason):
     """Each way a report can miss must fail the gate, for its own reason."""

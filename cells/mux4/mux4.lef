@@ -159,22 +159,22 @@ MACRO mux4
       RECT 5.110 0.705 5.400 0.750 ;
       RECT 5.110 0.750 6.775 0.785 ;
       RECT 0.205 0.785 0.435 1.075 ;
+      RECT 3.035 0.785 3.265 1.075 ;
       RECT 4.370 0.785 4.600 1.075 ;
       RECT 5.110 0.785 6.820 0.890 ;
       RECT 7.090 0.785 7.320 1.075 ;
       RECT 5.110 0.890 5.400 0.935 ;
       RECT 6.590 0.890 6.820 1.075 ;
       RECT 0.250 1.075 0.390 1.245 ;
+      RECT 3.080 1.075 3.220 1.245 ;
       RECT 4.415 1.075 4.555 1.245 ;
       RECT 7.135 1.075 7.275 1.260 ;
-      RECT 3.090 1.200 3.380 1.245 ;
       RECT 6.345 1.215 6.635 1.260 ;
-      RECT 0.250 1.245 3.380 1.385 ;
+      RECT 0.250 1.245 3.220 1.385 ;
       RECT 4.415 1.245 6.015 1.260 ;
       RECT 4.415 1.260 6.060 1.385 ;
       RECT 6.345 1.260 7.275 1.400 ;
       RECT 1.575 1.385 1.805 1.550 ;
-      RECT 3.090 1.385 3.380 1.430 ;
       RECT 5.830 1.385 6.060 1.550 ;
       RECT 6.345 1.400 6.635 1.445 ;
       RECT 0.855 1.770 1.145 1.815 ;

@@ -1,10 +1,14 @@
-// shiftreg16 -- test block of slicefabric: 16 double-edge flip-flops in a chain.
-// Plain structural Verilog, cells of our library only (detff). Written by hand (generated once
-// by the loop in its first version); power pins are tied by OpenROAD's global_connect.
-module shiftreg16 (clk, d, q);
+// shiftreg16 -- test block of slicefabric: 16 double-edge flip-flops in a chain, and a mux4 that
+// picks one of four taps of the chain (every fourth flop) by the selects sel1 sel0 onto port y.
+// Plain structural Verilog, cells of our library only. Written by hand (generated once by the loop
+// in its first version); power pins are tied by OpenROAD's global_connect.
+module shiftreg16 (clk, d, sel0, sel1, q, y);
   input clk;
   input d;
+  input sel0;
+  input sel1;
   output q;
+  output y;
   wire s1;
   wire s2;
   wire s3;
@@ -36,4 +40,5 @@ module shiftreg16 (clk, d, q);
   detff r13 (.CLK(clk), .D(s13), .Q(s14));
   detff r14 (.CLK(clk), .D(s14), .Q(s15));
   detff r15 (.CLK(clk), .D(s15), .Q(q));
+  mux4 m0 (.A0(s4), .A1(s8), .A2(s12), .A3(q), .S0(sel0), .S1(sel1), .X(y));
 endmodule

@@ -270,9 +270,10 @@ cell::Cell mux4() {
   step(x_lp, yL, y_s0b);
   b.mcon(x_pq, yH, true);
   step(x_pq, y_s0b, yH);
-  const Coord xs_s0b = xS0i - lip;  // lane S0B's step (li1) left of the S0 pin
-  b.mcon(xs_s0b, y_s0b);
-  wire(y_s0b, x_lp, xs_s0b);
+  // to lane S0B through TGe's contact beside it, clear of the S0 pin's access
+  b.mcon(x_qs, yL, true);
+  wire(y_s0b, x_lp, x_qs);
+  step(x_qs, y_s0b, yL);
   // S1B: from its contact beside lane S1B to T2's contact.
   b.mcon(x_st, yL, true);
   b.mcon(x_to, yH, true);
