@@ -3,6 +3,7 @@
 
 usage: extract.py --gds build/cells/detff/detff.gds --top detff --outdir build/cells/detff/ext
                   [--run build/signoff/extract/detff] [--json verdict.json] [--no-sim]
+                  [--only rc_nom rc_max ...]   (only these netlists; default all four)
 writes  <outdir>/<top>.lvs.spice     devices only (ext2spice lvs)
         <outdir>/<top>.rc_nom.spice  R+C, extract style ngspice()
         <outdir>/<top>.rc_max.spice  R+C, extract style ngspice(hrhc)
@@ -211,9 +212,10 @@ def main():
     ap.add_argument("--run")
     ap.add_argument("--json")
     ap.add_argument("--no-sim", action="store_true")
+    ap.add_argument("--only", nargs="+", choices=[t for (t, _, _) in CORNERS])
     a = ap.parse_args()
     run_dir = a.run or os.path.join(a.outdir, "run")
-    r = extract(a.gds, a.top, a.outdir, run_dir, sim=not a.no_sim)
+    r = extract(a.gds, a.top, a.outdir, run_dir, sim=not a.no_sim, only=a.only)
     sflib.write_json(a.json or os.path.join(a.outdir, a.top + ".extract.json"), r)
     print("extract %s: %s %s" % (a.top, "PASS" if r["pass"] else "FAIL", "; ".join(r["errors"][:5])))
     for tag, e in r["netlists"].items():
