@@ -14,10 +14,12 @@ pfet_01v8_hvt W 1.0, outputs of dummies and loads open):
           and three dummy units (fanout 4); unit 2 drives the cell pin and three dummy units (fanout
           4, the pin one of the four). The edge at the pin is thus an FO4 edge: a unit inverter
           with an FO4 input edge, loaded by three units and the pin. A chain of four such stages
-          gives the same pin edge and delays to 0.1 ps.
+          gives the same delays to 0.1 ps (pin slews within 1.1 ps).
   output  X drives 14 unit inverters (FO14, real gates, on a supply of their own). Their input
-          charge over a full swing is 28.7 fF x VDD at tt (the bench reports the charge it
-          measures as `load_cap_fF` on every arc).
+          charge over a full swing is 28.8 fF x VDD at tt, 28.1 fF x VDD at ss (the issue's
+          28.7 fF; the bench reports the charge it measures as `load_cap_fF` on every arc). This
+          bench reproduces the issue's kit figures (tt, A0 -> X: 562 / 742 ps, 65.6 fJ) to 1 %;
+          a capacitor on X does not (cells/mux4/README.md).
   supply  the cell's VPWR and VPB on one source, VGND and VNB at 0.
 Arcs: every input, each edge, with the side inputs that make X follow it: from the cell's function
 in cells/<cell>/cell.yaml, the first assignment of the other inputs under which the input's edge
