@@ -69,16 +69,13 @@ lef: cells
 # Every gate. The extracted RC netlists (mk/signoff.mk) come first: the simulation and
 # characterisation gates run on them. pytest then spreads the test modules over NPROC workers, one
 # module per worker, each writing its own run folder under build/.
-# mux4 has no generator yet: its kit comparison (tests/test_char_kit_mux4.py) runs on the schematic
-# until it has one; then drop MUX4_NETLIST_* here (the test fails while they name the schematic of a
-# generated mux4) and the test takes the extracted build/cells/mux4/ext/mux4.rc_{nom,max}.spice.
+# The mux4 gates (tests/test_sim_cells.py, tests/test_char_kit_mux4.py) take the extracted
+# build/cells/mux4/ext/mux4.rc_{nom,max}.spice themselves.
 EXT := build/cells/detff/ext
-MUX4_SCHEMATIC := $(CURDIR)/cells/mux4/mux4.spice
 CHAR_JOBS ?= $(shell n=$$(( $(NPROC) / 2 )); [ $$n -ge 2 ] && echo $$n || echo 2)
 check: all
 	$(MAKE) extract
 	CHAR_JOBS=$(CHAR_JOBS) DETFF_NETLIST_TT=$(CURDIR)/$(EXT)/detff.rc_nom.spice DETFF_NETLIST_SS=$(CURDIR)/$(EXT)/detff.rc_max.spice \
-	  MUX4_NETLIST_TT=$(MUX4_SCHEMATIC) MUX4_NETLIST_SS=$(MUX4_SCHEMATIC) \
 	  $(PYTHON) -m pytest -n $(NPROC) --dist loadfile -p no:cacheprovider --durations=20 tests/
 
 clean:
