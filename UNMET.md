@@ -10,14 +10,14 @@ is in exactly one of them, and every test named there exists.
 
 | ID | state | why / next step |
 |---|---|---|
-| cmd.cell | partly built | `slf cell NAME --out DIR` writes GDS, .mag and LEF for detff, tap and fill only (`tests/test_geom.py`); the other leaf cells (cfglatch, mux4, pass, detff18, inv, buf, clkbuf, tie, decap) have no generator yet. Next: one generator per cell, in the order of the brief. |
+| cmd.cell | partly built | `slf cell NAME --out DIR` writes GDS, .mag and LEF for detff, mux4, tap and fill (`tests/test_geom.py`); the other leaf cells (cfglatch, pass, detff18, inv, buf, clkbuf, tie, decap) have no generator yet. Next: one generator per cell, in the order of the brief. |
 | cmd.tile | not built | No `slf tile`, no tiler, no connectivity list; it needs cfglatch, mux4 and pass first. Next: the tiler that writes GDS, .mag, LEF, the schematic and Verilog of one LUT4 tile from its own connectivity list. |
 | cmd.fabric | not built | No `slf fabric`; it follows `slf tile`. |
 | cmd.bits | not built | No `slf bits`, no configuration-chain format, no `tests/cases/xor2.cfg`; it follows cfglatch and the tile. |
 | cmd.char | partly built | `make char CORNERS="tt ss"` characterises detff only (`char/characterize.py --cell detff`); tap and fill have no Liberty, and no other cell exists. Next: a Liberty for every cell (area, leakage and pg_pins for the physical-only ones). |
 | cmd.corners | not built | No `make corners-all`. The spec defines ff (-40 C, 1.95 V, RC min) besides tt and ss, but nothing characterises or checks it (the README's ff figures are informative runs, not committed); the spec names no further temperatures per corner. |
 | cell.cfglatch | not built | No configuration latch (write word line, bit line, readback, hvt pfets in the latch). One of the first five cells. |
-| cell.mux4 | not built | No transmission-gate MUX4. One of the first five cells. Found while planning it (issue 7): a tree of transmission gates with two select inverters and a two-inverter output has ten odd-degree diffusion nodes per row (A0-A3, M0, M1, S0B, S1B, MB, X), so at least five strips; at the minimum pitches (0.43 um a device, 0.52 um a break) that is 6.9 um, 15 sites, before any gate contact. The 16-site target needs fewer strips, for example the data inputs on gates (clocked inverters, as the kit's mux4_1 does) in the first level. Schematic study, TGs and select inverters 0.42 um, output inverters 0.42/0.42 and 0.55/0.765: A0 -> X into 28.7 fF at tt, FO4-driven, 318 ps rise and 236 ps fall, against 331 and 438 ps for the kit's mux4_1 schematic on the same bench. |
+| cell.mux4 | built, area not met | `slf cell mux4` (a tree of transmission gates, 20 devices) passes the sign-off gates (both DRCs between taps and in the mirrored array, LVS, views, XOR guard, every damaged copy), the combinational bench on its extraction at tt and ss (`tests/test_sim_cells.py`), the kit comparison (A0 -> X faster than the kit's extracted mux4_1, `tests/test_char_kit_mux4.py`) and the test block. Not met: **the issue's 16-site limit: the cell is 17 sites** (7.82 x 2.38 = 18.61 um2, 0.71x mux4_1); `cells/mux4/README.md` ("Where the sites go") accounts for the 0.9 um over the contact-free floor of 15 sites and what 16 would take. No test holds the area to a limit until it is met. |
 | cell.pass | not built | No switch-box pass cell, no stated output swing. One of the first five cells. |
 | cell.detff18 | not built | No 18-transistor transmission-gate DET flip-flop (the one reference 002 compares with). One of the first five cells. |
 | cell.inv | not built | No inverter cell. |
@@ -26,11 +26,10 @@ is in exactly one of them, and every test named there exists.
 | cell.tie | not built | No tie-high / tie-low cell. |
 | cell.tap | built, not through every gate | Layout, DRC in both decks (between taps, in mirrored arrays), LVS, views, the XOR guard, the latch-up row and the test block pass (`tests/test_signoff_*.py`, `tests/test_pnr_block.py`). Missing: the stated DC or transient test gate.sim asks of a cell with no logic, and a Liberty (gate.lib, cmd.char). |
 | cell.fill | partly built | No decap cell ("decap where they fit"). The 1-site fill cell passes the same gates as the tap and lacks the same two (stated DC or transient test, Liberty). |
-| gate.sim | met for detff only | detff: ngspice on the extracted R+C netlists matches the Verilog model in Icarus at tt and ss (`tests/test_sim_detff.py::test_func_passes`). tap and fill, cells with no logic, have no stated DC or transient test. No reduced-swing cell exists yet. |
-| fault.mux4pins | not built | Needs cell.mux4. |
+| gate.sim | met for detff and mux4 | detff: ngspice on the extracted R+C netlists matches the Verilog model in Icarus at tt and ss (`tests/test_sim_detff.py::test_func_passes`); mux4: every input combination and every single-input change from each, on its extraction, against Icarus, with a DC operating point per combination (`tests/test_sim_cells.py::test_comb_passes`). tap and fill, cells with no logic, have no stated DC or transient test. No reduced-swing cell exists yet. |
 | fault.blcontact | not built | Needs cell.cfglatch. |
 | bench.paper | not built | `sim/func.py` checks function only: there is no one-session bench with buffered CLK and D, the paper's data patterns over 16 cycles, the D-Q delay sweep, the power-delay product and the 1.8 V to 1.0 V supply sweep. It also needs detff18. |
-| bench.compare | not built | Needs detff18 and mux4, and the kit's extracted `sky130_fd_sc_hd__dfxtp_1` and `mux4_1` on the same bench (area, delay, energy). |
+| bench.compare | partly built | mux4 against the kit's extracted `sky130_fd_sc_hd__mux4_1` on one bench (`make kit-mux4`, `sim/kitcompare.py`; its A0 -> X gated by `tests/test_char_kit_mux4.py`, the rest reported in `cells/mux4/README.md`). Still missing: detff18, and the flops against the kit's extracted `sky130_fd_sc_hd__dfxtp_1` on one bench (issue 9). |
 | fabric.xor2 | not built | Needs the 2x2 fabric (cmd.fabric) and its configuration (cmd.bits). |
 | fabric.counter | not built | Needs the 2x2 fabric and its configuration. |
 | fabric.lvs | not built | Needs the fabric and the tiler's own schematic. |
@@ -51,3 +50,5 @@ own name for the figure.
 | detff.clockhigh.dc | reported, not gated | With CLK stopped high the dynamic node E loses its charge; the DC solution with D = 0 has E at mid-rail and draws 20.7 uW at tt and 1.7 uW at ss. `char/characterize.py` records the DC point of every clock-high state (`runs/raw.json`, `dc_of_dynamic_states`); `cells/detff/README.md` reports it. The Liberty's clock-high leakage states are dynamic by definition (mean power 20-30 ns after entry), so they do not describe a clock stopped high. Next: a gate on it once the library states a maximum clock-high time. |
 | limits.li5_enclosure | known limit of gate.limits | There is no past-the-limit case for li1 enclosure of licon (li.5). Every licon in detff already sits at 0.08, where a cut would remove a pin label or another contact, and li.5 is one-directional. The met1 enclosure of mcon case covers the enclosure kind. |
 | limits.drc_width_spur | known limit of gate.limits | The DRC width cases add a spur at or under the rule instead of narrowing an existing shape, because every li1 and met1 signal shape of detff is already at minimum width. |
+| kit.mux4.figures | reported, not gated | `cells/mux4/README.md` reports, from `make kit-mux4`, every arc of mux4 and of the kit's mux4_1 (A1-A3, S0 and S1 in both senses, at tt and ss), their energies, X slews and pin capacitances; only A0 -> X (rise and fall, tt and ss) and the kit's match to the issue's figures are gated (`tests/test_char_kit_mux4.py`). The Liberty's own tables are re-simulated by the independent bench. |
+| comb.settle | reported, not gated | The combinational bench (`sim/comb.py`) reports the slowest settling time per input (`worst_settle_ps_by_input`); only the value before the next change is gated (within 10 % of its rail). |
