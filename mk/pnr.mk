@@ -32,6 +32,7 @@ PNR_CELLS     := $(CELLS)
 PNR_CELL_DIR  ?= build/cells
 PNR_LIB_DIR   ?=
 PNR_LOGIC_CELLS ?= $(filter $(PNR_CELLS),$(shell $(PYTHON) flow/cells.py list --kind sequential combinational))
+PNR_COMB_CELLS ?= $(filter $(PNR_CELLS),$(shell $(PYTHON) flow/cells.py list --kind combinational))
 # a logic cell's Liberty at a corner: $(call pnr_lib,CELL,CORNER)
 pnr_lib = $(or $(PNR_LIB_DIR),cells/$(1))/$(1)__$(2).lib
 PNR_TECH_LEF  ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
@@ -127,7 +128,8 @@ $(PNR_STAS): $(PNR_DIR)/%/sta.ok: $(PNR_DIR)/%/rcx.ok $(PNR_DIR)/%.sdc $(PNR_DIR
   flow/pnr/sta.tcl flow/pnr/common.tcl $(foreach c,$(PNR_LOGIC_CELLS),$(call pnr_lib,$(c),%))
 	@rm -rf $(call pnr_out_sta,$*)
 	$(PNR_TIMED) sta_$* $(PNR_DIR)/sta_$*.log SLF_OUT=$(PNR_DIR) SLF_SPEC_TCL=$(PNR_DIR)/$*.spec.tcl \
-	  SLF_LIB="$(foreach c,$(PNR_LOGIC_CELLS),$(call pnr_lib,$(c),$*))" SLF_TOP=$(PNR_TOP) $(STA) -no_init -no_splash -exit flow/pnr/sta.tcl
+	  SLF_LIB="$(foreach c,$(PNR_LOGIC_CELLS),$(call pnr_lib,$(c),$*))" SLF_TOP=$(PNR_TOP) \
+	  SLF_COMB_CELLS="$(PNR_COMB_CELLS)" $(STA) -no_init -no_splash -exit flow/pnr/sta.tcl
 	@grep -E "wns|verdict|fail=" $(PNR_DIR)/$*/sta_verdict.txt
 	@touch $@
 

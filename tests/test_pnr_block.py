@@ -230,10 +230,17 @@ def test_sta_slack_with_parasitics(run, corner):
         for edge in ("rise", "fall"):
             assert int(v[f"regs_{delay}_launch_{edge}"]) == n
             assert int(v[f"regs_{delay}_capture_{edge}"]) == n
-    # timed with our committed Liberty of this corner and this corner's extracted parasitics
-    lib = ROOT / "cells" / "detff" / f"detff__{corner}.lib"
-    assert v["liberty"] == str(lib.resolve()), f"timed with {v['liberty']}, not {lib}"
-    assert (run / corner / "sta_verdict.txt").stat().st_mtime >= lib.stat().st_mtime, "stale STA"
+    # timed with our committed Liberty of every logic cell at this corner and this corner's parasitics
+    libs = [ROOT / "cells" / c / f"{c}__{corner}.lib" for c in sorted(CELL_PINS)]
+    used = v["liberty"] if isinstance(v["liberty"], list) else [v["liberty"]]
+    assert sorted(used) == sorted(str(l.resolve()) for l in libs), f"timed with {used}, not {libs}"
+    for lib in libs:
+        assert (run / corner / "sta_verdict.txt").stat().st_mtime >= lib.stat().st_mtime, f"stale STA ({lib})"
+    # every arc of every combinational instance timed: a path through each input to an output
+    comb = [c for c in CELL_PINS if cell_data.load(c)["kind"] == "combinational"]
+    assert int(v["comb_instances"]) >= len(comb)
+    timed = {k: val for k, val in v.items() if k.startswith("comb_") and k.endswith("_timed_inputs")}
+    assert timed and all(a == b for a, b in (t.split("/") for t in timed.values())), timed
     assert v["spef"] == str((run / corner / "block.spef").resolve())
     assert (run / corner / "block.spef").stat().st_size > 0
 

@@ -97,6 +97,25 @@ foreach delay {max min} {
     if {$nc < $nregs} { slf_fail "$what: only $nc of $nregs flip-flops are checked at the $edge edge of the clock" }
   }
 }
+# every arc of every combinational cell instance timed: for each of its input pins, a timed path
+# through that pin and one of its outputs (SLF_COMB_CELLS: the combinational cells' names).
+set comb [expr {[info exists ::env(SLF_COMB_CELLS)] ? $::env(SLF_COMB_CELLS) : {}}]
+set ncomb 0
+foreach c [get_cells *] {
+  if {[lsearch -exact $comb [get_property $c ref_name]] < 0} { continue }
+  incr ncomb
+  set inst [get_full_name $c]
+  set outs [get_pins -of_objects $c -filter "direction == output"]
+  set nin 0
+  set ntimed 0
+  foreach p [get_pins -of_objects $c -filter "direction == input"] {
+    incr nin
+    if {[llength [find_timing_paths -through $p -through $outs -path_delay max]] > 0} { incr ntimed }
+  }
+  lappend lines "comb_${inst}_timed_inputs=$ntimed/$nin"
+  if {$ntimed < $nin} { slf_fail "$inst ([get_property $c ref_name]): only $ntimed of $nin inputs have a timed path to an output" }
+}
+lappend lines "comb_instances=$ncomb"
 if {$worst(max) < 0} { slf_fail "setup slack $worst(max) < 0" }
 if {$worst(min) < 0} { slf_fail "hold slack $worst(min) < 0" }
 
