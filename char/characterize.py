@@ -48,9 +48,11 @@ import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -78,6 +80,8 @@ TMAX_EVENT_MAX_NS = 0.002
 LEAK_OPTIONS = "option reltol=1e-5 abstol=1e-15 vntol=1e-9"   # leakage run only (nA currents)
 MAX_TRANSITION = 1.5                           # ns, = largest slew of the tables
 MAX_CAPACITANCE = LOADS[-1]
+
+MAX_LINE = 7900                                # characters: ngspice ignores longer lines in pipe mode
 
 FMT_T = "%.5f"      # ns
 FMT_C = "%.6f"      # pF
@@ -111,11 +115,18 @@ class Ngspice:
         tag = "@@SYNC%d@@" % self.n
         text = "\n".join(lines) + "\necho %s\n" % tag
         self.log.write(text)
-        try:
-            self.p.stdin.write(text)
-            self.p.stdin.flush()
-        except BrokenPipeError as e:
-            raise SpiceError(f"ngspice died ({self.rundir})") from e
+        # written by a second thread: ngspice echoes every line, and a long command block would fill its
+        # output pipe while this thread still writes (both processes would wait for ever)
+        failed = []
+
+        def write():
+            try:
+                self.p.stdin.write(text)
+                self.p.stdin.flush()
+            except BrokenPipeError as e:
+                failed.append(e)
+        writer = threading.Thread(target=write, daemon=True)
+        writer.start()
         out = []
         while True:
             line = self.p.stdout.readline()
@@ -124,6 +135,9 @@ class Ngspice:
             if line.strip() == tag:
                 break
             out.append(line)
+        writer.join()
+        if failed:
+            raise SpiceError(f"ngspice died ({self.rundir})") from failed[0]
         self.log.writelines(out)
         return out
 
@@ -141,6 +155,9 @@ class Ngspice:
         lines = ["destroy all"]
         for src, pts in waves.items():
             lines.append("alter @%s[pwl] = [ %s ]" % (src, " ".join("%.6e %.6e" % (t * 1e-9, v) for t, v in pts)))
+            if len(lines[-1]) > MAX_LINE:
+                raise SpiceError(f"PWL of {src} is {len(lines[-1])} characters: ngspice drops longer input lines"
+                                 f" (the alter would silently not happen)")
         lines.append("alter cl = %.6e" % (cload * 1e-12))
         lines.append("tran %.4e %.6e 0 %.4e" % (tmax * 1e-9, tstop * 1e-9, tmax * 1e-9))
         lines += meas
@@ -171,7 +188,9 @@ def values(lines: list[str], name: str = r"[a-z_][a-z0-9_]*") -> dict:
     return res
 
 
-def make_deck(corner: dict, cellfile: str, ports: list[str], cell: str) -> str:
+def make_deck(corner: dict, cellfile: str, ports: list[str], cell: str, inputs=("CLK", "D"),
+              output: str = "Q") -> str:
+    """Models, the cell, supplies, one PWL source V<PIN> per input (net <pin>) and the load CL on the output."""
     v = corner["vdd_v"]
     return "\n".join([
         "* slicefabric characteriser deck (%s, %s)" % (cell, corner["name"]),
@@ -182,12 +201,11 @@ def make_deck(corner: dict, cellfile: str, ports: list[str], cell: str) -> str:
         "VPWR vpwr 0 %g" % v,
         "VPB vpb 0 %g" % v,
         "VGND vgnd 0 0",
-        "VNB vnb 0 0",
-        "VCLK clk 0 pwl(0 0 1n 0)",
-        "VD d 0 pwl(0 0 1n 0)",
-        slfspice.instance_line(ports, cell),
-        "CL q 0 1f",
-        ".end", ""])
+        "VNB vnb 0 0"]
+        + ["V%s %s 0 pwl(0 0 1n 0)" % (p.upper(), p.lower()) for p in inputs]
+        + [slfspice.instance_line(ports, cell),
+           "CL %s 0 1f" % output.lower(),
+           ".end", ""])
 
 
 class Wave:
@@ -221,10 +239,11 @@ def fmt_ns(t: float) -> str:
 class Sequence:
     """A list of input events (one ramp each) separated by fixed gaps, with measurements per event."""
 
-    def __init__(self, vdd: float, clk0: int, d0: int):
+    def __init__(self, vdd: float, clk0: int = 0, d0: int = 0, levels: dict | None = None):
+        """levels: {source name: 0|1} at t = 0 (default detff's CLK and D sources, vclk = clk0, vd = d0)."""
         self.vdd = vdd
-        self.w = {"vclk": Wave(clk0 * vdd), "vd": Wave(d0 * vdd)}
-        self.level = {"vclk": clk0, "vd": d0}
+        self.level = dict(levels) if levels is not None else {"vclk": clk0, "vd": d0}
+        self.w = {k: Wave(v * vdd) for k, v in self.level.items()}
         self.t = 0.2
         self.events = []
 
@@ -288,9 +307,10 @@ def charge(res: dict, ev: dict, k: str, src: str) -> float:
     return -(q - base * (ev["w1"] - ev["w0"]) * 1e-9)
 
 
-def meas_q(ev: dict, k: str, vdd: float, qdir: str) -> list[str]:
+def meas_q(ev: dict, k: str, vdd: float, qdir: str, node: str = "q") -> list[str]:
+    """The output's 20, 50 and 80 % crossing times (first crossing in direction qdir after the event's start)."""
     td = fmt_ns(ev["ts"])
-    return ["meas tran %s_t%d when v(q)=%.6f %s=1 td=%s" % (k, pct, vdd * pct / 100, qdir, td)
+    return ["meas tran %s_t%d when v(%s)=%.6f %s=1 td=%s" % (k, pct, node, vdd * pct / 100, qdir, td)
             for pct in (20, 50, 80)]
 
 
@@ -670,13 +690,74 @@ def file_sha(path) -> str:
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
 
 
-def code_sha() -> str:
-    """Hash of the characteriser's own code (this file + slfspice.py): a product is current when both the
-    netlist hash and this hash match (tests reuse `make char` products on that condition)."""
+def code_sha(cell: str | None = None) -> str:
+    """Hash of the characteriser's own code (this file, charcomb.py, slfspice.py) and of the cell's data
+    (cells/<cell>/cell.yaml: pins, function, table axes): a product is current when both the netlist hash
+    and this hash match (tests reuse `make char` products on that condition)."""
     h = hashlib.sha256()
-    for f in (Path(__file__), Path(slfspice.__file__)):
+    here = Path(__file__).resolve().parent
+    files = [Path(__file__), here / "charcomb.py", Path(slfspice.__file__)]
+    if cell:
+        files.append(slfspice.ROOT / "cells" / cell / "cell.yaml")
+    for f in files:
         h.update(f.read_bytes())
     return h.hexdigest()[:16]
+
+
+def header_start(cell: str, corner: dict, netlist: str, netlist_path: str) -> list[str]:
+    """The first lines of the header comment: cell, corner, netlist and the hashes that date the file."""
+    return ["/* Generated by char/characterize.py -- do not edit by hand.",
+            "   cell %s, corner %s (models %s, %g C, %.2f V), netlist %s" % (
+                cell, corner["name"], corner["models"], corner["temp_c"], corner["vdd_v"], netlist),
+            "   netlist sha256 %s; characteriser sha256 %s" % (file_sha(netlist_path), code_sha(cell)),
+            "   models: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (one model set for every bench)",
+            "   delays 50-50 %; transitions 20-80 % (slew_derate 1.0); input ramps linear (0-100 % = slew/0.6)"]
+
+
+def library_open(corner: dict, max_transition: float, templates: list[tuple]) -> list[str]:
+    """The library group's opening: units, thresholds (delays 50-50 %, slews 20-80 %), operating conditions,
+    voltage maps and the table templates [(kind, name, (variable_1, n), (variable_2, m)?)]."""
+    vdd = corner["vdd_v"]
+    I = "    "
+    L = ['library ("%s") {' % corner["libname"]]
+    L += [I + x for x in [
+        'technology ("cmos");', 'delay_model : "table_lookup";',
+        'time_unit : "1ns";', 'voltage_unit : "1V";', 'current_unit : "1mA";',
+        'leakage_power_unit : "1nW";', 'pulling_resistance_unit : "1kohm";',
+        'capacitive_load_unit (1, "pf");',
+        'default_cell_leakage_power : 0;', 'default_fanout_load : 1;', 'default_inout_pin_cap : 0;',
+        'default_input_pin_cap : 0;', 'default_output_pin_cap : 0;',
+        'default_max_transition : %s;' % (FMT_T % max_transition),
+        'default_leakage_power_density : 0;',
+        'default_operating_conditions : "%s";' % corner["libname"][4:],
+        'input_threshold_pct_fall : 50;', 'input_threshold_pct_rise : 50;',
+        'output_threshold_pct_fall : 50;', 'output_threshold_pct_rise : 50;',
+        'slew_lower_threshold_pct_fall : 20;', 'slew_lower_threshold_pct_rise : 20;',
+        'slew_upper_threshold_pct_fall : 80;', 'slew_upper_threshold_pct_rise : 80;',
+        'slew_derate_from_library : 1;',
+        'nom_process : 1;', 'nom_temperature : %g;' % corner["temp_c"], 'nom_voltage : %.2f;' % vdd,
+        'voltage_map ("VPWR", %.2f);' % vdd, 'voltage_map ("VPB", %.2f);' % vdd,
+        'voltage_map ("VGND", 0);', 'voltage_map ("VNB", 0);',
+    ]]
+    L.append(I + 'operating_conditions ("%s") {' % corner["libname"][4:])
+    L += [I * 2 + 'process : 1;', I * 2 + 'temperature : %g;' % corner["temp_c"],
+          I * 2 + 'voltage : %.2f;' % vdd, I * 2 + 'tree_type : "balanced_tree";', I + "}"]
+    for kind, name, *axes in templates:
+        L.append(I + '%s ("%s") {' % (kind, name))
+        L += [I * 2 + 'variable_%d : "%s";' % (k + 1, var) for k, (var, _) in enumerate(axes)]
+        L += [I * 2 + 'index_%d("%s");' % (k + 1, fl("%g", range(1, size + 1))) for k, (_, size) in enumerate(axes)]
+        L.append(I + "}")
+    return L
+
+
+def pg_pins(J: str) -> list[str]:
+    L = []
+    for pg, typ in (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")):
+        L += [J + 'pg_pin ("%s") {' % pg, J + '    voltage_name : "%s";' % pg, J + '    pg_type : "%s";' % typ]
+        if typ in ("nwell", "pwell"):
+            L.append(J + '    physical_connection : "device_layer";')
+        L.append(J + "}")
+    return L
 
 
 def write_liberty(path: Path, cell: str, corner: dict, netlist: str, results: list[dict],
@@ -708,13 +789,7 @@ def write_liberty(path: Path, cell: str, corner: dict, netlist: str, results: li
     cell_leak = sum(lk.values()) / len(lk)
 
     I = "    "
-    L = []
-    L.append("/* Generated by char/characterize.py -- do not edit by hand.")
-    L.append("   cell %s, corner %s (models %s, %g C, %.2f V), netlist %s" % (
-        cell, corner["name"], corner["models"], corner["temp_c"], vdd, netlist))
-    L.append("   netlist sha256 %s; characteriser sha256 %s" % (file_sha(netlist_path), code_sha()))
-    L.append("   models: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (one model set for every bench)")
-    L.append("   delays 50-50 %; transitions 20-80 % (slew_derate 1.0); input ramps linear (0-100 % = slew/0.6)")
+    L = header_start(cell, corner, netlist, netlist_path)
     L.append("   setup/hold: bisection to %.2f ps (the passing end is reported), failure = no Q crossing toward the new"
              " value, clk->Q 50-50 %% > %.0f %% above the reference, a second Q crossing, or Q ends > 10 %% VDD from the rail;"
              " Q load %.4f pF" % (RESOLUTION_NS * 1000, PUSHOUT * 100, CONSTRAINT_LOAD))
@@ -734,44 +809,12 @@ def write_liberty(path: Path, cell: str, corner: dict, netlist: str, results: li
              " value %.0f ns after entry; dynamic states (CLK, node E held by charge; their DC solution is another"
              " state): mean over %.0f..%.0f ns after entry; sum of V*I of VPWR, VPB, CLK, D sources; area from %s */" % (
                  LEAK_SETTLE_NS, LEAK_SETTLE_NS, LEAK_SETTLE_NS + LEAK_AVG_NS, area_src))
-    L.append('library ("%s") {' % corner["libname"])
-    L += [I + x for x in [
-        'technology ("cmos");', 'delay_model : "table_lookup";',
-        'time_unit : "1ns";', 'voltage_unit : "1V";', 'current_unit : "1mA";',
-        'leakage_power_unit : "1nW";', 'pulling_resistance_unit : "1kohm";',
-        'capacitive_load_unit (1, "pf");',
-        'default_cell_leakage_power : 0;', 'default_fanout_load : 1;', 'default_inout_pin_cap : 0;',
-        'default_input_pin_cap : 0;', 'default_output_pin_cap : 0;',
-        'default_max_transition : %s;' % (FMT_T % MAX_TRANSITION),
-        'default_leakage_power_density : 0;',
-        'default_operating_conditions : "%s";' % corner["libname"][4:],
-        'input_threshold_pct_fall : 50;', 'input_threshold_pct_rise : 50;',
-        'output_threshold_pct_fall : 50;', 'output_threshold_pct_rise : 50;',
-        'slew_lower_threshold_pct_fall : 20;', 'slew_lower_threshold_pct_rise : 20;',
-        'slew_upper_threshold_pct_fall : 80;', 'slew_upper_threshold_pct_rise : 80;',
-        'slew_derate_from_library : 1;',
-        'nom_process : 1;', 'nom_temperature : %g;' % corner["temp_c"], 'nom_voltage : %.2f;' % vdd,
-        'voltage_map ("VPWR", %.2f);' % vdd, 'voltage_map ("VPB", %.2f);' % vdd,
-        'voltage_map ("VGND", 0);', 'voltage_map ("VNB", 0);',
-    ]]
-    L.append(I + 'operating_conditions ("%s") {' % corner["libname"][4:])
-    L += [I * 2 + 'process : 1;', I * 2 + 'temperature : %g;' % corner["temp_c"],
-          I * 2 + 'voltage : %.2f;' % vdd, I * 2 + 'tree_type : "balanced_tree";', I + "}"]
     n, m, c = len(SLEWS), len(LOADS), len(CSLEWS)
-    L += [I + 'lu_table_template ("del_%dx%d") {' % (n, m),
-          I * 2 + 'variable_1 : "input_net_transition";', I * 2 + 'variable_2 : "total_output_net_capacitance";',
-          I * 2 + 'index_1("%s");' % fl("%g", range(1, n + 1)), I * 2 + 'index_2("%s");' % fl("%g", range(1, m + 1)),
-          I + "}"]
-    L += [I + 'lu_table_template ("vio_%dx%d") {' % (c, c),
-          I * 2 + 'variable_1 : "constrained_pin_transition";', I * 2 + 'variable_2 : "related_pin_transition";',
-          I * 2 + 'index_1("%s");' % fl("%g", range(1, c + 1)), I * 2 + 'index_2("%s");' % fl("%g", range(1, c + 1)),
-          I + "}"]
-    L += [I + 'power_lut_template ("pwr_o_%dx%d") {' % (n, m),
-          I * 2 + 'variable_1 : "input_transition_time";', I * 2 + 'variable_2 : "total_output_net_capacitance";',
-          I * 2 + 'index_1("%s");' % fl("%g", range(1, n + 1)), I * 2 + 'index_2("%s");' % fl("%g", range(1, m + 1)),
-          I + "}"]
-    L += [I + 'power_lut_template ("pwr_i_%d") {' % n, I * 2 + 'variable_1 : "input_transition_time";',
-          I * 2 + 'index_1("%s");' % fl("%g", range(1, n + 1)), I + "}"]
+    L += library_open(corner, MAX_TRANSITION, [
+        ("lu_table_template", "del_%dx%d" % (n, m), ("input_net_transition", n), ("total_output_net_capacitance", m)),
+        ("lu_table_template", "vio_%dx%d" % (c, c), ("constrained_pin_transition", c), ("related_pin_transition", c)),
+        ("power_lut_template", "pwr_o_%dx%d" % (n, m), ("input_transition_time", n), ("total_output_net_capacitance", m)),
+        ("power_lut_template", "pwr_i_%d" % n, ("input_transition_time", n))])
     L.append("")
     L.append(I + 'cell ("%s") {' % cell)
     J = I * 2
@@ -781,11 +824,7 @@ def write_liberty(path: Path, cell: str, corner: dict, netlist: str, results: li
         L += [J + "leakage_power () {", J + I + 'when : "%s";' % w, J + I + "value : %s;" % (FMT_P % v), J + "}"]
     L += [J + 'ff ("IQ", "IQN") {', J + I + 'next_state : "D";', J + I + 'clocked_on : "CLK";',
           J + I + 'clocked_on_also : "!CLK";', J + "}"]
-    for pg, typ in (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")):
-        L += [J + 'pg_pin ("%s") {' % pg, J + I + 'voltage_name : "%s";' % pg, J + I + 'pg_type : "%s";' % typ]
-        if typ in ("nwell", "pwell"):
-            L.append(J + I + 'physical_connection : "device_layer";')
-        L.append(J + "}")
+    L += pg_pins(J)
     K = J + I
 
     def pin_power(tag_r, tag_f, when):
@@ -855,14 +894,14 @@ def main(argv=None) -> int:
     ap.add_argument("--rundir", default=None, help="run folders (default: <out dir>/runs)")
     ap.add_argument("--spec", default=None)
     a = ap.parse_args(argv)
-    if a.cell != "detff":
-        ap.error("only detff is characterised (double-edge flip-flop benches)")
     corner = slfspice.corner(a.corner, a.spec)
     out = Path(a.out).resolve()
     rundir = Path(a.rundir).resolve() if a.rundir else out.parent / "runs"
     if rundir.exists():
         shutil.rmtree(rundir)
     rundir.mkdir(parents=True)
+    if a.cell != "detff":
+        return main_combinational(a, corner, out, rundir)
     cellfile = rundir / "cell.sp"
     ports = slfspice.prepare_netlist(a.netlist, a.cell, cellfile)
     ctx = {"vdd": corner["vdd_v"], "rundir": rundir, "corner": corner, "cellfile": str(cellfile), "ports": ports,
@@ -880,18 +919,45 @@ def main(argv=None) -> int:
         futs = {ex.submit(f, *args): i for i, (f, args) in enumerate(tasks)}
         for fu in cf.as_completed(futs):
             results[futs[fu]] = fu.result()
-    try:
-        nl = str(Path(a.netlist).resolve().relative_to(slfspice.ROOT))
-    except ValueError:
-        nl = a.netlist
+    nl = netlist_name(a.netlist)
     out.parent.mkdir(parents=True, exist_ok=True)
     write_liberty(out, a.cell, corner, nl, results, a.netlist)
-    raw = {"corner": corner, "netlist": nl, "ports": ports, "results": results,
-           "seconds": round(time.time() - t0, 1), "jobs": a.jobs}
+    return finish(a, out, rundir, {"corner": corner, "netlist": nl, "ports": ports, "results": results}, t0, len(tasks))
+
+
+def netlist_name(netlist: str) -> str:
+    try:
+        return str(Path(netlist).resolve().relative_to(slfspice.ROOT))
+    except ValueError:
+        return netlist
+
+
+def finish(a, out: Path, rundir: Path, raw: dict, t0: float, ntasks: int) -> int:
+    raw.update({"seconds": round(time.time() - t0, 1), "jobs": a.jobs,
+                "cpu_seconds": round(cpu_seconds(), 1)})
     (rundir / "raw.json").write_text(json.dumps(raw, indent=1, sort_keys=True))
     print("characterize: %s %s -> %s in %.0f s (%d tasks, %d jobs)" % (
-        a.cell, a.corner, out, time.time() - t0, len(tasks), a.jobs))
+        a.cell, a.corner, out, time.time() - t0, ntasks, a.jobs))
     return 0
+
+
+def cpu_seconds() -> float:
+    """CPU time of this process and its finished children (the ngspice runs): reported, never asserted."""
+    r, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime + c.ru_utime + c.ru_stime
+
+
+def main_combinational(a, corner: dict, out: Path, rundir: Path) -> int:
+    """A combinational cell (cells/<cell>/cell.yaml kind: combinational): char/charcomb.py."""
+    import charcomb
+    ctx = charcomb.context(corner, a.cell, rundir, a.netlist)
+    t0 = time.time()
+    results = charcomb.run(ctx, a.jobs)
+    nl = netlist_name(a.netlist)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    charcomb.write_liberty(out, ctx, results, nl, a.netlist)
+    raw = {"corner": corner, "netlist": nl, "ports": ctx["ports"], "results": results, "arcs": ctx["arcs"]}
+    return finish(a, out, rundir, raw, t0, 6)
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "slicefabric.yaml"
 
-# pin name (as in the cell's .subckt line, case-insensitive) -> net name used by every deck
+# detff's pins (as in its .subckt line, case-insensitive); every deck names a pin's net in lower case
 PIN_NETS = {"CLK": "clk", "D": "d", "Q": "q", "VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpb", "VNB": "vnb"}
 
 
@@ -80,19 +80,21 @@ def subckt_ports(path: str | os.PathLike, cell: str) -> list[str]:
     raise ValueError(f"{path}: no .subckt {cell} line")
 
 
-def prepare_netlist(src: str | os.PathLike, cell: str, dst: str | os.PathLike) -> list[str]:
+def prepare_netlist(src: str | os.PathLike, cell: str, dst: str | os.PathLike, pins=None) -> list[str]:
     """Copy a cell netlist for `.include`: drop a top-level `.end` (would stop the deck) and return
-    the port order read from its .subckt line.  Every port must be one of PIN_NETS."""
+    the port order read from its .subckt line.  The ports must be exactly `pins` (the cell's pins,
+    signal and supply; default detff's PIN_NETS)."""
     ports = subckt_ports(src, cell)
     keep = [ln for ln in Path(src).read_text().splitlines() if ln.strip().lower() != ".end"]
     Path(dst).write_text("\n".join(keep) + "\n")
     up = [p.upper() for p in ports]
-    missing = sorted(set(PIN_NETS) - set(up))
-    extra = sorted(set(up) - set(PIN_NETS))
+    want = {p.upper() for p in (pins if pins is not None else PIN_NETS)}
+    missing = sorted(want - set(up))
+    extra = sorted(set(up) - want)
     if missing or extra:
         raise ValueError(f"{src}: .subckt {cell} ports {ports}: missing {missing}, unknown {extra}")
     return ports
 
 
 def instance_line(ports: list[str], cell: str, name: str = "XDUT") -> str:
-    return "%s %s %s" % (name, " ".join(PIN_NETS[p.upper()] for p in ports), cell)
+    return "%s %s %s" % (name, " ".join(p.lower() for p in ports), cell)
