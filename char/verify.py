@@ -105,8 +105,8 @@ class Runner:
     (deck body, stimulus, measurements).  A run that does not reach its end (ngspice aborts some with
     "timestep too small" at PWL corners) is repeated with its step limit x0.7, at most twice."""
 
-    def __init__(self, rundir: Path, jobs: int, memo: dict):
-        self.rundir, self.jobs, self.memo = rundir, max(1, jobs), memo
+    def __init__(self, rundir: Path, jobs: int, memo: dict, probe: str = "q"):
+        self.rundir, self.jobs, self.memo, self.probe = rundir, max(1, jobs), memo, probe
         self.n = 0
         self.lock = threading.Lock()
         self.simulated = 0
@@ -123,7 +123,7 @@ class Runner:
             ctl += ["destroy all"] + r["alter"]
             ctl.append("tran %s %s 0 %s" % (s(r["tran"][0]), s(r["tran"][1]), s(r["tran"][0])))
             ctl += [m.replace("{K}", "r%d_" % n) for m in r["meas"]]
-            ctl.append("meas tran r%d_zzend find v(q) at=%s" % (n, s(r["tran"][1] * 0.99999)))
+            ctl.append("meas tran r%d_zzend find v(%s) at=%s" % (n, self.probe, s(r["tran"][1] * 0.99999)))
         (d / "deck.cir").write_text("\n".join(body + ctl + ["quit", ".endc", ".end", ""]))
         env = dict(os.environ, OMP_NUM_THREADS="1")
         p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=d, capture_output=True, text=True, env=env)
@@ -613,7 +613,7 @@ EXPECTED = ({"%s %s" % (e, t) for e in ("rising_edge", "falling_edge")
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="independent bench for a detff Liberty file")
+    ap = argparse.ArgumentParser(description="independent bench for a Liberty file (detff, or a combinational cell)")
     ap.add_argument("--lib", required=True)
     ap.add_argument("--netlist", required=True)
     ap.add_argument("--corner", required=True)
@@ -639,6 +639,9 @@ def main(argv=None) -> int:
         if lib.name != corner["libname"]:
             verdict["structure_errors"].append(f"library name {lib.name} != {corner['libname']}")
         cell = lib.group("cell", a.cell)
+        if not cell.has("ff"):
+            combinational(a, verdict, lib, cell, corner, header, rundir)
+            return finish(a, out, verdict, t_start)
         verdict["structure_errors"] += lib_structure(cell, header)
         m = re.search(r"Q load ([\d.]+) pF", header)
         if not m:
@@ -654,22 +657,8 @@ def main(argv=None) -> int:
         pin_slews = sorted({x for p in ("CLK", "D") for g in cell.group("pin", p).groups_of("internal_power")
                             for x in libparse.table(g.group("rise_power"))["index_1"]})
 
-        memo_key = {"netlist_sha256": hashlib.sha256(Path(a.netlist).read_bytes()).hexdigest(),
-                    "verify_sha256": hashlib.sha256(Path(__file__).read_bytes()).hexdigest(), "corner": corner}
-        cache = Path(a.sims) if a.sims else None
-        memo = {}
-        if cache and cache.exists():
-            old = json.loads(cache.read_text())
-            if old.get("key") == json.loads(json.dumps(memo_key)):
-                memo = old["runs"]
-        n_memo = len(memo)
-        if rundir.exists():
-            shutil.rmtree(rundir)
-        rundir.mkdir(parents=True)
-        cellfile = rundir / "cell.sp"
-        ports = slfspice.prepare_netlist(a.netlist, a.cell, cellfile)
-        bench = Bench(corner, cellfile, ports, a.cell)
-        rn = Runner(rundir, a.jobs, memo)
+        memo = Memo(a, corner)
+        bench, rn = setup(a, corner, rundir, memo, None, "q")
         results = [delay_job(bench, rn, dpoints), pin_energy_job(bench, rn, pin_slews), cap_job(bench, rn),
                    leak_job(bench, rn)]
         entries = []
@@ -683,10 +672,7 @@ def main(argv=None) -> int:
                         entries.append({"tt": g.attr("timing_type"), "tb": tb, "i": i, "j": j, "ds": ds, "cs": cs,
                                         "lib": tab["values"][i][j], "tight": i == j})
         cons = cons_check(bench, rn, entries, cload)
-        if cache:
-            cache.parent.mkdir(parents=True, exist_ok=True)
-            cache.write_text(json.dumps({"key": memo_key, "runs": memo}, sort_keys=True))
-        verdict["runs"] = {"memo_before": n_memo, "simulated": rn.simulated}
+        memo.save(verdict, rn)
 
         comps = verdict["comparisons"]
 
@@ -746,31 +732,97 @@ def main(argv=None) -> int:
         for e in cons:
             add("%s %s" % (e["tt"], e["tb"]), "time", e["lib"], e["sim"], [e["ds"], e["cs"]], e["tight"],
                 loose=e["loose"], bracket=e["bracket"], check=e["mean"])
-        judge(comps)
-        groups = {}
-        for c in comps:
-            g = groups.setdefault(c["group"], {"n": 0, "n_tight_set": 0, "tight_all": True, "loose_all": True,
-                                               "worst_rel": 0.0})
-            g["n"] += 1
-            g["loose_all"] &= c["loose"]
-            if c["in_tight_set"]:
-                g["n_tight_set"] += 1
-                g["tight_all"] &= bool(c.get("tight"))
-            if c["err_rel"] is not None:
-                g["worst_rel"] = max(g["worst_rel"], abs(c["err_rel"]))
-        verdict["groups"] = groups
-        for name, g in sorted(groups.items()):
-            if not g["loose_all"]:
-                verdict["failures"].append(f"{name}: a point outside the loose bound")
-            if not g["tight_all"]:
-                verdict["failures"].append(f"{name}: a point of the tight set outside the tight bound")
-        for e in sorted(EXPECTED - set(groups)):
-            verdict["failures"].append(f"{e}: not compared (missing in the Liberty file)")
-        verdict["failures"] = verdict["structure_errors"] + verdict["failures"]
-        verdict["passed"] = not verdict["failures"]
+        summarise(verdict, EXPECTED)
     except (VerifyError, libparse.LibertyError, ValueError, KeyError, StopIteration, IndexError) as e:
         verdict["failures"].append("error: %s: %s" % (type(e).__name__, e))
         verdict["error"] = True
+    return finish(a, out, verdict, t_start)
+
+
+class Memo:
+    """The --sims memo of simulated runs, valid for one netlist, bench code and corner."""
+
+    def __init__(self, a, corner: dict):
+        h = hashlib.sha256()
+        for f in (Path(__file__), Path(__file__).with_name("verify_comb.py")):
+            h.update(f.read_bytes())
+        self.key = {"netlist_sha256": hashlib.sha256(Path(a.netlist).read_bytes()).hexdigest(),
+                    "verify_sha256": h.hexdigest(), "corner": corner}
+        self.cache = Path(a.sims) if a.sims else None
+        self.runs = {}
+        if self.cache and self.cache.exists():
+            old = json.loads(self.cache.read_text())
+            if old.get("key") == json.loads(json.dumps(self.key)):
+                self.runs = old["runs"]
+        self.n_before = len(self.runs)
+
+    def save(self, verdict: dict, rn: Runner) -> None:
+        if self.cache:
+            self.cache.parent.mkdir(parents=True, exist_ok=True)
+            self.cache.write_text(json.dumps({"key": self.key, "runs": self.runs}, sort_keys=True))
+        verdict["runs"] = {"memo_before": self.n_before, "simulated": rn.simulated}
+
+
+def setup(a, corner: dict, rundir: Path, memo: Memo, pins, probe: str) -> tuple[Bench, Runner]:
+    """A fresh run folder with the cell netlist, the bench's deck head and the batch runner."""
+    if rundir.exists():
+        shutil.rmtree(rundir)
+    rundir.mkdir(parents=True)
+    cellfile = rundir / "cell.sp"
+    ports = slfspice.prepare_netlist(a.netlist, a.cell, cellfile, pins)
+    return Bench(corner, cellfile, ports, a.cell), Runner(rundir, a.jobs, memo.runs, probe)
+
+
+def summarise(verdict: dict, expected) -> None:
+    """Judge every comparison, gather them by group, and list the failures (structure errors first)."""
+    comps = verdict["comparisons"]
+    judge(comps)
+    groups = {}
+    for c in comps:
+        g = groups.setdefault(c["group"], {"n": 0, "n_tight_set": 0, "tight_all": True, "loose_all": True,
+                                           "worst_rel": 0.0})
+        g["n"] += 1
+        g["loose_all"] &= c["loose"]
+        if c["in_tight_set"]:
+            g["n_tight_set"] += 1
+            g["tight_all"] &= bool(c.get("tight"))
+        if c["err_rel"] is not None:
+            g["worst_rel"] = max(g["worst_rel"], abs(c["err_rel"]))
+    verdict["groups"] = groups
+    for name, g in sorted(groups.items()):
+        if not g["loose_all"]:
+            verdict["failures"].append(f"{name}: a point outside the loose bound")
+        if not g["tight_all"]:
+            verdict["failures"].append(f"{name}: a point of the tight set outside the tight bound")
+    for e in sorted(set(expected) - set(groups)):
+        verdict["failures"].append(f"{e}: not compared (missing in the Liberty file)")
+    verdict["failures"] = verdict["structure_errors"] + verdict["failures"]
+    verdict["passed"] = not verdict["failures"]
+
+
+def combinational(a, verdict: dict, lib, cell, corner: dict, header: str, rundir: Path) -> None:
+    """A cell without an ff group: char/verify_comb.py judges it (same runner, memo, tolerances, verdict)."""
+    import verify_comb
+    try:
+        memo = Memo(a, corner)
+        state = {}
+
+        def runner():
+            return state["rn"]
+
+        def bench_of(L):
+            pins = L.inputs + [L.out] + [g.name for g in cell.groups_of("pg_pin")]
+            bench, state["rn"] = setup(a, corner, rundir, memo, pins, L.out.lower())
+            return verify_comb.CombBench(bench, L)
+        verdict["comparisons"] = verify_comb.check(verdict, lib, a, corner, header, runner, bench_of)
+        memo.save(verdict, state["rn"])
+        summarise(verdict, verdict.pop("expected_groups"))
+    except (VerifyError, libparse.LibertyError, ValueError, KeyError, StopIteration, IndexError) as e:
+        verdict["failures"].append("error: %s: %s" % (type(e).__name__, e))
+        verdict["error"] = True
+
+
+def finish(a, out: Path, verdict: dict, t_start: float) -> int:
     verdict["seconds"] = round(time.time() - t_start, 1)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(verdict, indent=1, sort_keys=True))
