@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Build a damaged copy of a Liberty file (or of the Verilog model's specify block) from a small case
-file in tests/cases/char_detff/*.json, so the committed cases stay valid when the library is regenerated.
+file in tests/cases/char_<cell>/*.json, so the committed cases stay valid when the library is regenerated.
 
     python3 char/libmutate.py --case tests/cases/char_detff/delay_halved.json --in cells/detff/detff__tt.lib \
         --out build/char/cases/delay_halved.lib
@@ -8,16 +8,22 @@ file in tests/cases/char_detff/*.json, so the committed cases stay valid when th
 Edits (applied in order, text-level: everything else stays byte-identical):
   {"op": "scale",   "pin": P, "timing_type": T, "table": NAME, "factor": F, "at": null | [i, j]}
   {"op": "relabel", "pin": P, "timing_type": T, "to": T2}           (first timing group of type T)
+  {"op": "set_sense", "pin": P, "related_pin": R, "to": S}          (timing_sense of the combinational arc R -> P)
+  "scale" and "swap_tables" also take "related_pin": R (the timing group of type T related to R).
   {"op": "swap_labels", "pin": P, "a": T1, "b": T2}                 (exchange two timing_type labels)
   {"op": "swap_tables", "pin": P, "timing_type": T, "a": NAME1, "b": NAME2}
   {"op": "specify_scale", "match": TEXT, "index": k, "factor": F, "add": A}
                                           (k-th number of the first specify line containing TEXT -> x*F + A)
-  {"op": "specify_from_lib", "entry": [KIND, CLKEDGE, DEDGE|SENSE], "delta": A}
+  {"op": "specify_from_lib", "entry": [KIND, CLKEDGE|PIN, DEDGE|SENSE], "delta": A}   (KIND "arc": a combinational path)
                                           (that specify figure := the Liberty lookup + A, 6 decimals; needs the
                                            Liberty figures: build(case, text, lib_figures=specify.figures(lib)))
   "scale" also takes "add": A (x*F + A, 6 decimals when A is given).
-  {"op": "scale_power", "pin": P, "when": W, "table": NAME, "factor": F, "at": null | [i, j] | [j], "add": A}
-                                          (the internal_power group of pin P whose when is exactly W)
+  {"op": "scale_power", "pin": P, "when": W, "related_pin": R, "table": NAME, "factor": F, "at": null | [i, j] | [j], "add": A}
+                                          (the internal_power group of pin P whose when is exactly W and / or
+                                           whose related_pin is R)
+  {"op": "set_values", "pin": P, "timing_type": T, "related_pin": R, "table": NAME, "values": ROWS | "source": S}
+                                          (the table's values := ROWS, or the rows the caller derives as S)
+  {"op": "specify_sub", "match": TEXT, "old": A, "new": B}   (text A -> B in the first specify line with TEXT)
   {"op": "scale_attr", "pin": P, "attr": NAME, "factor": F}      (a simple attribute of pin P, e.g. capacitance)
   {"op": "scale_leak", "when": W | null, "factor": F}   (one leakage_power value, or every one and cell_leakage_power)
 """
@@ -59,12 +65,13 @@ def pin_span(text: str, pin: str) -> tuple[int, int]:
     return _span(text, m.start())
 
 
-def timing_span(text: str, pin: str, ttype: str, nth: int = 0) -> tuple[int, int]:
+def timing_span(text: str, pin: str, ttype: str, nth: int = 0, related: str | None = None) -> tuple[int, int]:
     lo, hi = pin_span(text, pin)
     found = [(a, b) for a, b in _groups(text, lo, hi, r"\btiming\s*\(\s*\)\s*\{")
-             if re.search(r'timing_type\s*:\s*"?%s"?\s*;' % re.escape(ttype), text[a:b])]
+             if re.search(r'timing_type\s*:\s*"?%s"?\s*;' % re.escape(ttype), text[a:b])
+             and (related is None or re.search(r'related_pin\s*:\s*"%s"\s*;' % re.escape(related), text[a:b]))]
     if len(found) <= nth:
-        raise ValueError(f"no timing group {ttype} on pin {pin}")
+        raise ValueError(f"no timing group {ttype} on pin {pin}" + (f" related to {related}" if related else ""))
     return found[nth]
 
 
@@ -75,12 +82,15 @@ def table_span(text: str, lo: int, hi: int, name: str) -> tuple[int, int]:
     return g[0]
 
 
-def power_span(text: str, pin: str, when: str) -> tuple[int, int]:
+def power_span(text: str, pin: str, when: str | None, related: str | None = None) -> tuple[int, int]:
+    """The internal_power group of pin whose when is exactly `when` (None: any) and whose related_pin is
+    `related` (None: any); exactly one must match."""
     lo, hi = pin_span(text, pin)
     found = [(a, b) for a, b in _groups(text, lo, hi, r"\binternal_power\s*\(\s*\)\s*\{")
-             if re.search(r'\bwhen\s*:\s*"%s"\s*;' % re.escape(when), text[a:b])]
+             if (when is None or re.search(r'\bwhen\s*:\s*"%s"\s*;' % re.escape(when), text[a:b]))
+             and (related is None or re.search(r'related_pin\s*:\s*"%s"\s*;' % re.escape(related), text[a:b]))]
     if len(found) != 1:
-        raise ValueError(f"{len(found)} internal_power groups when {when} on pin {pin}")
+        raise ValueError(f"{len(found)} internal_power groups when {when} related to {related} on pin {pin}")
     return found[0]
 
 
@@ -118,11 +128,11 @@ def scale_values(block: str, factor: float, at, add: float | None = None) -> str
 def apply(text: str, edit: dict) -> str:
     op = edit["op"]
     if op == "scale":
-        a, b = timing_span(text, edit["pin"], edit["timing_type"])
+        a, b = timing_span(text, edit["pin"], edit["timing_type"], related=edit.get("related_pin"))
         ta, tb = table_span(text, a, b, edit["table"])
         return text[:ta] + scale_values(text[ta:tb], edit["factor"], edit.get("at"), edit.get("add")) + text[tb:]
     if op == "scale_power":
-        a, b = power_span(text, edit["pin"], edit["when"])
+        a, b = power_span(text, edit["pin"], edit.get("when"), edit.get("related_pin"))
         ta, tb = table_span(text, a, b, edit["table"])
         return text[:ta] + scale_values(text[ta:tb], edit["factor"], edit.get("at"), edit.get("add")) + text[tb:]
     if op == "scale_attr":
@@ -151,13 +161,32 @@ def apply(text: str, edit: dict) -> str:
             blk = re.sub(r'(timing_type\s*:\s*)"?%s"?' % re.escape(old), r'\1"%s"' % new, t[x:y], count=1)
             t = t[:x] + blk + t[y:]
         return t
+    if op == "set_sense":
+        a, b = timing_span(text, edit["pin"], "combinational", related=edit["related_pin"])
+        blk = re.sub(r'(timing_sense\s*:\s*)"[^"]*"', r'\1"%s"' % edit["to"], text[a:b], count=1)
+        return text[:a] + blk + text[b:]
     if op == "swap_tables":
-        a, b = timing_span(text, edit["pin"], edit["timing_type"])
+        a, b = timing_span(text, edit["pin"], edit["timing_type"], related=edit.get("related_pin"))
         blk = text[a:b]
         blk = re.sub(r"\b%s\s*\(" % edit["a"], "@@SWAP@@(", blk)
         blk = re.sub(r"\b%s\s*\(" % edit["b"], "%s (" % edit["a"], blk)
         blk = blk.replace("@@SWAP@@(", "%s (" % edit["b"])
         return text[:a] + blk + text[b:]
+    if op == "set_values":                  # a table's values := the case's (or the test's) rows
+        a, b = timing_span(text, edit["pin"], edit["timing_type"], related=edit.get("related_pin"))
+        ta, tb = table_span(text, a, b, edit["table"])
+        blk = text[ta:tb]
+        m = re.search(r"values\s*\((.*?)\)\s*;", blk, re.S)
+        it = iter(edit["_values"])
+        body = re.sub(r'"([^"]*)"', lambda _m: '"%s"' % ", ".join("%.5f" % x for x in next(it)), m.group(1))
+        return text[:ta] + blk[:m.start(1)] + body + blk[m.end(1):] + text[tb:]
+    if op == "specify_sub":                 # first specify line containing `match`: `old` -> `new`
+        lines = text.split("\n")
+        hits = [i for i, ln in enumerate(lines) if edit["match"] in ln and not ln.lstrip().startswith("//")]
+        if not hits or edit["old"] not in lines[hits[0]]:
+            raise ValueError(f"no specify line with {edit['match']!r} and {edit['old']!r}")
+        lines[hits[0]] = lines[hits[0]].replace(edit["old"], edit["new"], 1)
+        return "\n".join(lines)
     if op == "specify_scale":
         lines = text.split("\n")
         hits = [i for i, ln in enumerate(lines) if edit["match"] in ln and not ln.lstrip().startswith("//")]
@@ -176,6 +205,8 @@ def apply(text: str, edit: dict) -> str:
         lines = text.split("\n")
         if kind == "path":
             pat, idx = "(%s CLK => (Q +: D))" % clk, 0 if third == "rise" else 1
+        elif kind == "arc":                      # a combinational cell: (PIN +=> OUT) = (rise, fall)
+            pat, idx = "(%s " % clk, 0 if third == "rise" else 1
         else:
             pat, idx = "$setuphold(%s CLK, %s D" % (clk, third), 0 if kind == "setup" else 1
         hits = [i for i, ln in enumerate(lines) if pat in ln and not ln.lstrip().startswith("//")]
@@ -188,13 +219,22 @@ def apply(text: str, edit: dict) -> str:
     raise ValueError(f"unknown edit op {op}")
 
 
-def build(case: dict, src_text: str, lib_figures: dict | None = None) -> str:
+def build(case: dict, src_text: str, lib_figures: dict | None = None, tables: dict | None = None) -> str:
+    """tables: {name: rows} for set_values edits that name a "source" (values the test derives, e.g. the
+    smaller of a non_unate arc's two input edges from the characterisation's raw figures)."""
     t = src_text
     for e in case["edits"]:
         if e["op"] == "specify_from_lib":
             if lib_figures is None:
                 raise ValueError("specify_from_lib needs the Liberty figures")
             e = dict(e, _figures=lib_figures)
+        if e["op"] == "set_values":
+            if "values" in e:
+                e = dict(e, _values=e["values"])
+            elif tables is None or e.get("source") not in tables:
+                raise ValueError(f"set_values needs the table {e.get('source')!r}")
+            else:
+                e = dict(e, _values=tables[e["source"]])
         t = apply(t, e)
     if t == src_text:
         raise ValueError("case edits changed nothing")

@@ -1,7 +1,15 @@
 #!/usr/bin/env python3
-"""OpenSTA 3.1 reads a detff Liberty file and times both clock edges.
+"""OpenSTA 3.1 reads a Liberty file and times its cell: detff's both clock edges, or every arc of a
+combinational cell.
 
-    python3 char/stacheck.py --lib build/char/tt/detff__tt.lib --out build/char/tt/sta.json
+    python3 char/stacheck.py --lib build/char/detff/tt/detff__tt.lib --out build/char/detff/tt/sta.json
+    python3 char/stacheck.py --cell mux4 --lib build/char/mux4/tt/mux4__tt.lib --out build/char/mux4/tt/sta.json
+
+Combinational cell (no ff group): one instance between ports, inputs and output constrained against a
+virtual clock; read_liberty must print no Warning/Error; report_edges of every arc must show exactly
+the edges its timing_sense gives (positive_unate ^->^ v->v, negative_unate ^->v v->^, non_unate all
+four); report_checks from each input port to the output port must report a path through the cell with a
+positive data arrival time.
 
 A two-flop netlist (u1/Q -> u2/D) on one clock: read_liberty must print no Warning/Error; report_edges
 must show the four CLK->Q arcs (^->^, ^->v, v->^, v->v); max and min report_checks from each clock edge
@@ -17,6 +25,9 @@ import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import libparse  # noqa: E402
 
 NETLIST = """module top (clk, din, dout);
   input clk, din;
@@ -49,12 +60,28 @@ puts "@@END@@"
 """
 
 
-def check(lib: str, workdir: Path) -> dict:
+COMB_TCL = """puts "@@READ_LIB@@"
+read_liberty {LIB}
+puts "@@READ_DONE@@"
+read_verilog {V}
+link_design top
+create_clock -name vclk -period 10
+set_input_delay 1 -clock vclk [all_inputs]
+set_output_delay 1 -clock vclk [all_outputs]
+{BODY}
+puts "@@END@@"
+"""
+EDGES = {"positive_unate": ["^ -> ^", "v -> v"], "negative_unate": ["^ -> v", "v -> ^"],
+         "non_unate": ["^ -> ^", "^ -> v", "v -> ^", "v -> v"]}
+
+
+def run_sta(lib: str, workdir: Path, netlist: str, script: str) -> tuple[str, dict]:
+    """Run OpenSTA on a netlist and script; the verdict's read_liberty and finish errors."""
     workdir.mkdir(parents=True, exist_ok=True)
     v = workdir / "top.v"
-    v.write_text(NETLIST)
+    v.write_text(netlist)
     tcl = workdir / "check.tcl"
-    tcl.write_text(TCL.format(LIB=Path(lib).resolve(), V=v))
+    tcl.write_text(script.replace("{LIB}", str(Path(lib).resolve())).replace("{V}", str(v)))
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(tcl)], capture_output=True, text=True)
     out = p.stdout + p.stderr
     (workdir / "sta.log").write_text(out)
@@ -65,6 +92,52 @@ def check(lib: str, workdir: Path) -> dict:
     bad = [ln for ln in read.splitlines() if re.search(r"\b(warning|error)\b", ln, re.I)]
     if bad:
         r["errors"].append("read_liberty: " + " | ".join(bad[:5]))
+    return out, r
+
+
+def check_comb(lib: str, workdir: Path, cell) -> dict:
+    """Every arc of a combinational cell: its edges and a timed path from its input port."""
+    pins = cell.groups_of("pin")
+    ins = [p.name for p in pins if p.attr("direction") == "input"]
+    outs = [p.name for p in pins if p.attr("direction") == "output"]
+    ports = ins + outs
+    netlist = "module top (%s);\n%s%s  %s u1 (%s);\nendmodule\n" % (
+        ", ".join(p.lower() for p in ports), "".join("  input %s;\n" % p.lower() for p in ins),
+        "".join("  output %s;\n" % p.lower() for p in outs), cell.name,
+        ", ".join(".%s(%s)" % (p, p.lower()) for p in ports))
+    arcs = [(o, t.attr("related_pin"), t.attr("timing_sense")) for o in outs
+            for t in cell.group("pin", o).groups_of("timing")]
+    body = []
+    for o, i, _ in arcs:
+        body += ['puts "@@EDGES %s %s@@"' % (i, o), "report_edges -from [get_pins u1/%s] -to [get_pins u1/%s]" % (i, o),
+                 'puts "@@PATH %s %s@@"' % (i, o),
+                 "report_checks -from [get_ports %s] -to [get_ports %s] -path_delay max" % (i.lower(), o.lower())]
+    out, r = run_sta(lib, workdir, netlist, COMB_TCL.replace("{BODY}", "\n".join(body)))
+    r["arcs"] = []
+    for o, i, sense in arcs:
+        blk = out.split("@@EDGES %s %s@@" % (i, o))[-1].split("@@")[0] if ("@@EDGES %s %s@@" % (i, o)) in out else ""
+        got = sorted(set(re.findall(r"[\^v] -> [\^v]", blk)))
+        want = sorted(EDGES.get(sense, []))
+        if got != want:
+            r["errors"].append(f"report_edges {i} -> {o} ({sense}): {got}, expected {want}")
+        path = out.split("@@PATH %s %s@@" % (i, o))[-1].split("@@")[0] if ("@@PATH %s %s@@" % (i, o)) in out else ""
+        m = re.search(r"(-?[\d.]+)\s+data arrival time", path)
+        through = re.search(r"u1/%s \(%s\)" % (o, cell.name), path)
+        if not m or not through or float(m.group(1)) <= 1.0:
+            r["errors"].append(f"report_checks {i} -> {o}: no timed path through u1 ({cell.name})")
+        r["arcs"].append({"from": i, "to": o, "sense": sense, "edges": got,
+                          "arrival": float(m.group(1)) if m else None})
+    r["passed"] = not r["errors"]
+    return r
+
+
+def check(lib: str, workdir: Path, cell_name: str | None = None) -> dict:
+    lb = libparse.read(lib)
+    cells = lb.groups_of("cell")
+    cell = lb.group("cell", cell_name) if cell_name else cells[0]
+    if not cell.has("ff"):
+        return check_comb(lib, workdir, cell)
+    out, r = run_sta(lib, workdir, NETLIST, TCL.format(LIB=Path(lib).resolve(), V=workdir / "top.v"))
     edges = out.split("@@EDGES@@")[-1].split("@@CHECK")[0] if "@@EDGES@@" in out else ""
     for arc in ("^ -> ^", "^ -> v", "v -> ^", "v -> v"):
         if arc not in edges:
@@ -84,10 +157,11 @@ def check(lib: str, workdir: Path) -> dict:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="OpenSTA reads the Liberty and times both clock edges")
     ap.add_argument("--lib", action="append", required=True)
+    ap.add_argument("--cell", default=None, help="the cell to time (default: the file's first cell)")
     ap.add_argument("--out", default=None)
     a = ap.parse_args(argv)
     with tempfile.TemporaryDirectory(prefix="slf_sta_") as td:
-        res = [check(lib, Path(td) / str(i)) for i, lib in enumerate(a.lib)]
+        res = [check(lib, Path(td) / str(i), a.cell) for i, lib in enumerate(a.lib)]
     v = {"passed": all(r["passed"] for r in res), "libs": res}
     if a.out:
         Path(a.out).parent.mkdir(parents=True, exist_ok=True)

@@ -417,7 +417,7 @@ def check(verdict: dict, lib, a, corner: dict, header: str, rn_factory, bench_fa
         for tb in ("rise_power", "fall_power"):
             ie = rise_edge if tb == "rise_power" else ("fall" if rise_edge == "rise" else "rise")
             tab = libparse.table(g.group(tb))
-            group = "%s internal_power %s when %s %s" % (L.out, rp, g.attr("when"), tb)
+            group = "%s internal_power %s %s when %s" % (L.out, rp, tb, g.attr("when"))
             for i, sl in enumerate(tab["index_1"]):
                 for j, ld in enumerate(tab["index_2"]):
                     add(group, "energy", tab["values"][i][j], ev[(rp, when_of(st), sl, ld, ie)]["energy"], [sl, ld],
