@@ -3,22 +3,12 @@ run on.  `make check` sets $DETFF_NETLIST_TT / $DETFF_NETLIST_SS to the Magic-ex
 (build/cells/detff/ext/detff.rc_{nom,max}.spice, after `make extract`).  An unset variable or a
 missing file fails the test; there is no fallback to the schematic (to run on the schematic, name
 it: DETFF_NETLIST_TT=cells/detff/detff.spice)."""
-import os
 from pathlib import Path
 
-import pytest
+from char_common import netlist_of
 
 
 def netlist_for(corner: str) -> Path:
     """The netlist named by $DETFF_NETLIST_<CORNER>; fails (never falls back) if it is unset or
     names no file."""
-    var = f"DETFF_NETLIST_{corner.upper()}"
-    val = os.environ.get(var, "")
-    if not val:
-        pytest.fail(f"{var} is not set: the detff gates need the extracted netlist "
-                    f"(make check sets it to build/cells/detff/ext/detff.rc_*.spice after `make extract`)",
-                    pytrace=False)
-    p = Path(val)
-    if not p.is_file():
-        pytest.fail(f"{var}={val}: no such file (run `make extract`)", pytrace=False)
-    return p
+    return netlist_of("detff", corner)

@@ -1,12 +1,13 @@
 """Gates of the detff characterisation (char/): Liberty at tt and ss, the independent bench, the
 comparison with the committed Liberty files, the Verilog specify block and OpenSTA.
 
-Netlists: $DETFF_NETLIST_TT / $DETFF_NETLIST_SS, required (tests/detff_netlists.py: `make check` sets
-them to the Magic RC extractions; unset or missing is a failure, never a switch to the schematic).  Products of `make char` / `make char-verify` in build/char/<corner>/
+Netlists: $DETFF_NETLIST_TT / $DETFF_NETLIST_SS, required (tests/char_common.py: `make check` sets
+them to the Magic RC extractions; unset or missing is a failure, never a switch to the schematic).  Products of `make char` / `make char-verify` in build/char/detff/<corner>/
 are reused when they were made from the same netlist and the same characteriser / bench code (hashes in
 the Liberty header / the bench's simulation cache); otherwise they are regenerated here (about 2-3 min
 per corner for the characterisation and 3 min for the independent bench, 2 cores; CHAR_JOBS=2).
-Heavy steps take a lock (build/char/pytest.lock) so pytest-xdist workers do not exceed the core budget.
+Heavy steps take a lock (build/char/pytest.lock, shared with every characterised cell) so pytest-xdist
+workers do not exceed the core budget.
 
 The damaged cases (tests/cases/char_detff/*.json) are edits of the COMMITTED tt Liberty file (or of the
 committed detff.v); each must fail its gate for the stated reason (or pass, for the 0.9 % figures).
@@ -15,12 +16,8 @@ The committed Liberty files must come from the netlists this run uses (the RC ex
 """
 from __future__ import annotations
 
-import contextlib
-import fcntl
 import functools
 import json
-import os
-import re
 import shutil
 import subprocess
 import sys
@@ -28,76 +25,37 @@ from pathlib import Path
 
 import pytest
 
+import char_common as CC
 from detff_netlists import netlist_for
 
 ROOT = Path(__file__).resolve().parent.parent
 CHAR = ROOT / "char"
 CASES = ROOT / "tests" / "cases" / "char_detff"
-BUILD = ROOT / "build" / "char"
+BUILD = CC.build_dir("detff", "tt").parent          # build/char/detff
 MODEL = ROOT / "cells" / "detff" / "detff.v"
-JOBS = os.environ.get("CHAR_JOBS", "2")
+ENV = CC.ENV
 
 sys.path.insert(0, str(CHAR))
 import characterize  # noqa: E402  (code hash only)
-import libmutate  # noqa: E402
 import libparse  # noqa: E402
 import slfspice  # noqa: E402
-import specify  # noqa: E402
 import verify  # noqa: E402  (the bench's reading of the Liberty definition)
 
-ENV = dict(os.environ, OMP_NUM_THREADS="1")
+heavy_lock = CC.heavy_lock
 
 
 def committed(corner: str) -> Path:
-    return ROOT / "cells" / "detff" / f"detff__{corner}.lib"
-
-
-@contextlib.contextmanager
-def heavy_lock():
-    BUILD.mkdir(parents=True, exist_ok=True)
-    with open(BUILD / "pytest.lock", "w") as f:
-        fcntl.flock(f, fcntl.LOCK_EX)
-        try:
-            yield
-        finally:
-            fcntl.flock(f, fcntl.LOCK_UN)
-
-
-def product_is_current(lib: Path, netlist: Path) -> bool:
-    if not lib.is_file():
-        return False
-    head = lib.read_text()[:3000]
-    m = re.search(r"netlist sha256 (\w+); characteriser sha256 (\w+)", head)
-    return bool(m) and m.group(1) == characterize.file_sha(netlist) and m.group(2) == characterize.code_sha()
+    return CC.committed("detff", corner)
 
 
 @functools.lru_cache(maxsize=None)
 def char_lib(corner: str) -> tuple[Path, dict]:
     """(Liberty path, run info) for a corner; regenerated when missing or stale."""
-    lib = BUILD / corner / f"detff__{corner}.lib"
-    netlist = netlist_for(corner)
-    with heavy_lock():
-        if not product_is_current(lib, netlist):
-            p = subprocess.run([sys.executable, str(CHAR / "characterize.py"), "--cell", "detff", "--netlist",
-                                str(netlist), "--corner", corner, "--out", str(lib), "--jobs", JOBS,
-                                "--rundir", str(BUILD / corner / "runs")],
-                               capture_output=True, text=True, env=ENV)
-            assert p.returncode == 0, f"characterize {corner} failed:\n{p.stdout}\n{p.stderr[-3000:]}"
-    info = json.loads((BUILD / corner / "runs" / "raw.json").read_text())
-    return lib, {"seconds": info.get("seconds"), "jobs": info.get("jobs")}
+    return CC.characterise("detff", corner)
 
 
 def run_verify(lib: Path, corner: str, out: Path) -> tuple[int, dict]:
-    with heavy_lock():
-        p = subprocess.run([sys.executable, str(CHAR / "verify.py"), "--lib", str(lib), "--netlist",
-                            str(netlist_for(corner)), "--corner", corner, "--out", str(out), "--jobs", JOBS,
-                            "--rundir", str(BUILD / corner / "verify_runs"),
-                            "--sims", str(BUILD / corner / "verify_sims.json")],
-                           capture_output=True, text=True, env=ENV)
-    assert out.is_file(), f"verify wrote no verdict:\n{p.stdout}\n{p.stderr[-3000:]}"
-    v = json.loads(out.read_text())
-    assert (p.returncode == 0) == v["passed"], "verify exit code disagrees with its verdict"
-    return p.returncode, v
+    return CC.run_verify("detff", lib, corner, out)
 
 
 @functools.lru_cache(maxsize=None)
@@ -300,36 +258,4 @@ def test_cases_present():
 def test_damaged_case(case_file):
     """Each case must fail its gate for the reasons it names, or (expect_pass) pass it: a case just inside
     a limit proves the limit is where the case next to it says."""
-    case = json.loads(case_file.read_text())
-    outdir = BUILD / "cases"
-    outdir.mkdir(parents=True, exist_ok=True)
-    out = outdir / f"{case_file.stem}.json"
-    if case["gate"] == "specify":
-        damaged = outdir / f"{case_file.stem}.v"
-        damaged.write_text(libmutate.build(case, MODEL.read_text(), specify.figures(committed("tt"))))
-        p = subprocess.run([sys.executable, str(CHAR / "specify.py"), "--check", "--lib", str(committed("tt")),
-                            "--model", str(damaged), "--out", str(out)], capture_output=True, text=True)
-        v = json.loads(out.read_text())
-        rc, passed, reasons = p.returncode, v["passed"], v["mismatches"]
-    else:
-        damaged = outdir / f"{case_file.stem}.lib"
-        damaged.write_text(libmutate.build(case, committed(case["base"]).read_text()))
-        if case["gate"] == "libcompare":
-            p = subprocess.run([sys.executable, str(CHAR / "libcompare.py"), "--ref", str(committed(case["base"])),
-                                "--new", str(damaged), "--out", str(out)], capture_output=True, text=True)
-            v = json.loads(out.read_text())
-            rc, passed, reasons = p.returncode, v["passed"], v["misses"]
-        else:
-            char_lib(case["base"])
-            verify_verdict(case["base"])             # the shared simulation memo
-            rc, v = run_verify(damaged, case["base"], out)
-            assert v["runs"]["memo_before"] > 0, "damaged case judged without the shared simulations"
-            passed, reasons = v["passed"], v["failures"]
-    if case.get("expect_pass"):
-        assert rc == 0 and passed, reasons
-        return
-    assert rc == 1 and not passed, "damaged case passed"
-    for want in case["expect_fail"]:
-        assert any(want in r for r in reasons), (want, reasons)
-    for unwanted in case.get("expect_not", []):
-        assert not any(unwanted in r for r in reasons), (unwanted, reasons)
+    CC.damaged_case(case_file, "detff", MODEL, verify_verdict)
