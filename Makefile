@@ -59,13 +59,13 @@ lef: cells
 -include mk/*.mk
 
 # Every gate. The extracted RC netlists (mk/signoff.mk) come first: the simulation and
-# characterisation gates run on them. pytest then spreads the test modules over NPROC workers, one
-# module per worker, each writing its own run folder under build/.
-EXT := build/cells/detff/ext
+# characterisation gates run on them (<CELL>_NETLIST_<CORNER> for every characterised cell, from
+# mk/char.mk's CHAR_NETLIST_<cell>_<corner>). pytest then spreads the test modules over NPROC workers,
+# one module per worker, each writing its own run folder under build/.
 CHAR_JOBS ?= $(shell n=$$(( $(NPROC) / 2 )); [ $$n -ge 2 ] && echo $$n || echo 2)
 check: all
 	$(MAKE) extract
-	CHAR_JOBS=$(CHAR_JOBS) DETFF_NETLIST_TT=$(CURDIR)/$(EXT)/detff.rc_nom.spice DETFF_NETLIST_SS=$(CURDIR)/$(EXT)/detff.rc_max.spice \
+	CHAR_JOBS=$(CHAR_JOBS) $(CHAR_TEST_ENV) \
 	  $(PYTHON) -m pytest -n $(NPROC) --dist loadfile -p no:cacheprovider --durations=20 tests/
 
 clean:
