@@ -202,34 +202,46 @@ def arc_key(arc: dict, sense: str) -> str:
     return ("%s_%s_%s" % (arc["pin"], arc["out"], sense[:3])).lower()
 
 
-def task_pins(ctx: dict, pins: list[str]) -> list[dict]:
-    """pin_runs() of a group of inputs in one ngspice process."""
+def task_survey(ctx: dict) -> list[dict]:
+    """Every arc's every sensitising state at the table centre (one ngspice process); for each (pin, sense)
+    the state with the largest sum of the pin-rise and pin-fall delays, the first on a tie."""
+    sp = C.Ngspice(ctx["rundir"] / "survey", ctx["deck"])
+    slew_c, load_c = ctx["slews"][len(ctx["slews"]) // 2], ctx["loads"][len(ctx["loads"]) // 2]
+    chosen = {}
+    try:
+        for pin in ctx["inputs"]:
+            arcs = [a for a in ctx["arcs"] if a["pin"] == pin]
+            items = [("%s_%d" % (arc_key(a, s), n), pin, st) for a in arcs for s, sts in a["states"].items()
+                     for n, st in enumerate(sts)]
+            if not items:
+                continue
+            got = event_pairs(ctx, sp, items, slew_c, load_c)
+            for a in arcs:
+                for sense, states in a["states"].items():
+                    k = arc_key(a, sense)
+                    sums = [got[("%s_%d" % (k, n), "up")]["delay"] + got[("%s_%d" % (k, n), "down")]["delay"]
+                            for n in range(len(states))]
+                    best = max(range(len(states)), key=lambda n: (sums[n], -n))
+                    chosen[k] = {"state": states[best], "sum_ns": sums[best], "survey_ns": sums,
+                                 "n_states": len(states)}
+    finally:
+        sp.close()
+    return [{"kind": "survey", "slew": slew_c, "load": load_c, "chosen": chosen}]
+
+
+def task_pins(ctx: dict, pins: list[str], leak: bool = False) -> list[dict]:
+    """pin_runs() of a group of inputs in one ngspice process, then (leak) every state's leakage."""
     sp = C.Ngspice(ctx["rundir"] / ("pins_%s" % "_".join(pins)), ctx["deck"])
     try:
-        return [pin_runs(ctx, sp, p) for p in pins]
+        return [pin_runs(ctx, sp, p) for p in pins] + (leak_runs(ctx, sp) if leak else [])
     finally:
         sp.close()
 
 
 def pin_runs(ctx: dict, sp: C.Ngspice, pin: str) -> dict:
-    """For one input: the survey of its arcs' sensitising states at the table centre, its capacitance over
-    every state of the other inputs, and its input-pin energy at every slew in its quiet state."""
+    """For one input: its capacitance over every state of the other inputs, and its input-pin energy at
+    every slew in its quiet state."""
     vdd, cell = ctx["vdd"], ctx["celldata"]
-    # survey
-    slew_c, load_c = ctx["slews"][len(ctx["slews"]) // 2], ctx["loads"][len(ctx["loads"]) // 2]
-    items = []
-    for arc in [a for a in ctx["arcs"] if a["pin"] == pin]:
-        for sense, states in arc["states"].items():
-            items += [("%s_%d" % (arc_key(arc, sense), n), pin, s) for n, s in enumerate(states)]
-    got = event_pairs(ctx, sp, items, slew_c, load_c)
-    chosen = {}
-    for arc in [a for a in ctx["arcs"] if a["pin"] == pin]:
-        for sense, states in arc["states"].items():
-            sums = [got[("%s_%d" % (arc_key(arc, sense), n), "up")]["delay"]
-                    + got[("%s_%d" % (arc_key(arc, sense), n), "down")]["delay"] for n in range(len(states))]
-            best = max(range(len(states)), key=lambda n: (sums[n], -n))
-            chosen[arc_key(arc, sense)] = {"state": states[best], "sum_ns": sums[best],
-                                           "survey_ns": sums, "n_states": len(states)}
     # capacitance: every state of the other inputs, Gray-code order, CAP_SLEW ramps
     others = [q for q in cell["inputs"] if q != pin]
     full = C.ramp_of(C.CAP_SLEW)
@@ -264,7 +276,7 @@ def pin_runs(ctx: dict, sp: C.Ngspice, pin: str) -> dict:
         fw = [x for e in seq.events[-2:] for x in fine_windows(e, ctx["loads"][0], vdd)]
         res = sp.tran(dict(seq.waves(), **ticks(fw, seq.t)), ctx["loads"][0], seq.t + 0.2, TMAX_NS, meas)
         energy[slew] = {e: C.supply_energy_q_pj(res, e, wp, vdd) for e in evs}
-    return {"kind": "pin", "pin": pin, "chosen": chosen, "cap": cap, "quiet": quiet,
+    return {"kind": "pin", "pin": pin, "cap": cap, "quiet": quiet,
             "energy": {"%g" % k: v for k, v in energy.items()}}
 
 
@@ -286,50 +298,44 @@ def task_delay(ctx: dict, slews: list[float], chosen: dict) -> list[dict]:
     return out
 
 
-def task_leak(ctx: dict) -> list[dict]:
-    """Every input state at its DC operating point: the input sources set to the state, `op`."""
+def leak_runs(ctx: dict, sp: C.Ngspice) -> list[dict]:
+    """Every input state at its DC operating point: the input sources set to the state, `op` (the last
+    runs of their process: the leakage options stay set)."""
     ins, vdd = ctx["inputs"], ctx["vdd"]
-    sp = C.Ngspice(ctx["rundir"] / "leak_op", ctx["deck"])
     out = {}
-    try:
-        sp.cmd([C.LEAK_OPTIONS])
-        for bits in itertools.product((0, 1), repeat=len(ins)):
-            st = dict(zip(ins, bits))
-            lines = sp.cmd(["alter @%s[pwl] = [ 0 %g 1 %g ]" % (src(p), st[p] * vdd, st[p] * vdd) for p in ins]
-                           + ["op", "print " + " ".join(["i(vpwr)", "i(vpb)"] + ["i(%s)" % src(p) for p in ins]
-                                                        + ["v(%s)" % o.lower() for o in ctx["outputs"]])])
-            val = C.values(lines, r"[iv]\([\w.]+\)")
-            try:
-                for o in ctx["outputs"]:
-                    want = cells.evaluate(ctx["celldata"]["function"][o], st) * vdd
-                    if abs(val["v(%s)" % o.lower()] - want) > 0.1 * vdd:
-                        raise C.SpiceError(f"leakage .op: {o} = {val['v(%s)' % o.lower()]:.3f} V in state "
-                                           f"{when_of(st)}, the function says {want:.2f} V")
-                p = -vdd * (val["i(vpwr)"] + val["i(vpb)"]) - vdd * sum(st[q] * val["i(%s)" % src(q)] for q in ins)
-            except KeyError as e:
-                raise C.SpiceError(f"leakage .op: {e} not printed ({ctx['rundir'] / 'leak_op'})") from e
-            out[when_of(st)] = p * 1e9
-    finally:
-        sp.close()
+    sp.cmd([C.LEAK_OPTIONS])
+    for bits in itertools.product((0, 1), repeat=len(ins)):
+        st = dict(zip(ins, bits))
+        lines = sp.cmd(["alter @%s[pwl] = [ 0 %g 1 %g ]" % (src(p), st[p] * vdd, st[p] * vdd) for p in ins]
+                       + ["op", "print " + " ".join(["i(vpwr)", "i(vpb)"] + ["i(%s)" % src(p) for p in ins]
+                                                    + ["v(%s)" % o.lower() for o in ctx["outputs"]])])
+        val = C.values(lines, r"[iv]\([\w.]+\)")
+        try:
+            for o in ctx["outputs"]:
+                want = cells.evaluate(ctx["celldata"]["function"][o], st) * vdd
+                if abs(val["v(%s)" % o.lower()] - want) > 0.1 * vdd:
+                    raise C.SpiceError(f"leakage .op: {o} = {val['v(%s)' % o.lower()]:.3f} V in state "
+                                       f"{when_of(st)}, the function says {want:.2f} V")
+            p = -vdd * (val["i(vpwr)"] + val["i(vpb)"]) - vdd * sum(st[q] * val["i(%s)" % src(q)] for q in ins)
+        except KeyError as e:
+            raise C.SpiceError(f"leakage .op: {e} not printed ({ctx['rundir'] / 'leak_op'})") from e
+        out[when_of(st)] = p * 1e9
     return [{"kind": "leak", "data": out}]
 
 
 def run(ctx: dict, jobs: int) -> list[dict]:
-    """Two phases of tasks, each task one ngspice process with fixed contents (the figures do not depend
-    on --jobs): the inputs in two groups (survey, capacitance, pin energy) and the leakage; then the
-    tables in three groups of slews, in the states the survey chose."""
-    def pool(tasks):
-        res = [None] * len(tasks)
-        with cf.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-            futs = {ex.submit(f, *a): i for i, (f, a) in enumerate(tasks)}
-            for fu in cf.as_completed(futs):
-                res[futs[fu]] = fu.result()
-        return [r for rs in res for r in rs]
+    """Tasks of fixed contents, each one ngspice process (the figures do not depend on --jobs): the survey;
+    the inputs' capacitances and energies in two groups (the second ends with the leakage); once the
+    survey has chosen the states, the tables in three groups of slews."""
     ins = ctx["inputs"]
-    first = pool([(task_pins, (ctx, ins[0::2])), (task_pins, (ctx, ins[1::2])), (task_leak, (ctx,))])
-    chosen = {k: v for r in first if r["kind"] == "pin" for k, v in r["chosen"].items()}
     desc = sorted(ctx["slews"], reverse=True)
-    return first + pool([(task_delay, (ctx, desc[i::3], chosen)) for i in range(3)])
+    with cf.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        survey = ex.submit(task_survey, ctx)
+        rest = [ex.submit(task_pins, ctx, ins[0::2]), ex.submit(task_pins, ctx, ins[1::2], True)]
+        first = survey.result()
+        chosen = first[0]["chosen"]
+        rest += [ex.submit(task_delay, ctx, desc[i::3], chosen) for i in range(3)]
+        return first + [r for f in rest for r in f.result()]
 
 
 def context(corner: dict, cellname: str, rundir: Path, netlist: str) -> dict:
@@ -355,7 +361,7 @@ def write_liberty(path: Path, ctx: dict, results: list[dict], netlist: str, netl
     corner, cell, slews, loads = ctx["corner"], ctx["celldata"], ctx["slews"], ctx["loads"]
     n, m = len(slews), len(loads)
     pins = {r["pin"]: r for r in results if r["kind"] == "pin"}
-    chosen = {k: v for r in pins.values() for k, v in r["chosen"].items()}
+    chosen = next(r for r in results if r["kind"] == "survey")["chosen"]
     leak = next(r for r in results if r["kind"] == "leak")["data"]
     ev = {}
     for r in results:

@@ -105,10 +105,13 @@ class Runner:
     (deck body, stimulus, measurements).  A run that does not reach its end (ngspice aborts some with
     "timestep too small" at PWL corners) is repeated with its step limit x0.7, at most twice."""
 
-    def __init__(self, rundir: Path, jobs: int, memo: dict, probe: str = "q"):
-        self.rundir, self.jobs, self.memo, self.probe = rundir, max(1, jobs), memo, probe
+    def __init__(self, rundir: Path, jobs: int, memo: dict, probe: str = "q", chunk: int | None = None):
+        """chunk: at most this many runs a deck (more decks than jobs, so that concurrent run()s share the
+        processes evenly); None: one deck a job."""
+        self.rundir, self.jobs, self.memo, self.probe, self.chunk = rundir, max(1, jobs), memo, probe, chunk
         self.n = 0
         self.lock = threading.Lock()
+        self.slots = threading.BoundedSemaphore(self.jobs)   # ngspice processes at once, over concurrent run()s
         self.simulated = 0
 
     @staticmethod
@@ -126,7 +129,8 @@ class Runner:
             ctl.append("meas tran r%d_zzend find v(%s) at=%s" % (n, self.probe, s(r["tran"][1] * 0.99999)))
         (d / "deck.cir").write_text("\n".join(body + ctl + ["quit", ".endc", ".end", ""]))
         env = dict(os.environ, OMP_NUM_THREADS="1")
-        p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=d, capture_output=True, text=True, env=env)
+        with self.slots:
+            p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=d, capture_output=True, text=True, env=env)
         (d / "ngspice.log").write_text(p.stdout + p.stderr)
         res = parse_meas(p.stdout + p.stderr)
         if p.returncode != 0 and not res:
@@ -143,10 +147,12 @@ class Runner:
         todo = sorted({k: i for i, k in enumerate(keys) if k not in self.memo}.values())
         attempt = 0
         while todo and attempt < 3:
-            parts = [todo[i::self.jobs] for i in range(self.jobs) if todo[i::self.jobs]]
+            nparts = self.jobs if not self.chunk else max(self.jobs, -(-len(todo) // self.chunk))
+            parts = [todo[i::nparts] for i in range(nparts) if todo[i::nparts]]
             with self.lock:
                 base = self.n
                 self.n += len(parts)
+                self.simulated += len(todo)
             scale = 0.7 ** attempt
 
             def one(ip):
@@ -158,7 +164,6 @@ class Runner:
                     for j, n in enumerate(part):
                         if j in got:
                             self.memo[keys[n]] = got[j]
-            self.simulated += len(todo)
             todo = [n for n in todo if keys[n] not in self.memo]
             attempt += 1
         if todo:
@@ -763,14 +768,14 @@ class Memo:
         verdict["runs"] = {"memo_before": self.n_before, "simulated": rn.simulated}
 
 
-def setup(a, corner: dict, rundir: Path, memo: Memo, pins, probe: str) -> tuple[Bench, Runner]:
+def setup(a, corner: dict, rundir: Path, memo: Memo, pins, probe: str, chunk=None) -> tuple[Bench, Runner]:
     """A fresh run folder with the cell netlist, the bench's deck head and the batch runner."""
     if rundir.exists():
         shutil.rmtree(rundir)
     rundir.mkdir(parents=True)
     cellfile = rundir / "cell.sp"
     ports = slfspice.prepare_netlist(a.netlist, a.cell, cellfile, pins)
-    return Bench(corner, cellfile, ports, a.cell), Runner(rundir, a.jobs, memo.runs, probe)
+    return Bench(corner, cellfile, ports, a.cell), Runner(rundir, a.jobs, memo.runs, probe, chunk)
 
 
 def summarise(verdict: dict, expected) -> None:
@@ -812,7 +817,7 @@ def combinational(a, verdict: dict, lib, cell, corner: dict, header: str, rundir
 
         def bench_of(L):
             pins = L.inputs + [L.out] + [g.name for g in cell.groups_of("pg_pin")]
-            bench, state["rn"] = setup(a, corner, rundir, memo, pins, L.out.lower())
+            bench, state["rn"] = setup(a, corner, rundir, memo, pins, L.out.lower(), verify_comb.CHUNK)
             return verify_comb.CombBench(bench, L)
         verdict["comparisons"] = verify_comb.check(verdict, lib, a, corner, header, runner, bench_of)
         memo.save(verdict, state["rn"])

@@ -26,6 +26,7 @@ own (characteriser: one long trapezoidal sequence with fine-step windows), and m
 """
 from __future__ import annotations
 
+import concurrent.futures as cf
 import itertools
 import re
 from pathlib import Path
@@ -33,6 +34,7 @@ from pathlib import Path
 import libparse
 import verify as V
 
+CHUNK = 60               # runs a batch deck at most (the runner shares --jobs processes between batches)
 CAP_RAMP_NS = 2.0
 LEAK_HOLD_S = 0.5
 GAP_NS = 0.4              # settled time before the first edge and between the two edges of a run
@@ -230,9 +232,11 @@ def pin_energy(cb: CombBench, rn: V.Runner, items: list[tuple]) -> dict:
 
 
 def pin_caps(cb: CombBench, rn: V.Runner) -> dict:
-    """{(pin, 'rise'|'fall'): largest capacitance (pF) over every state of the other inputs}."""
+    """{(pin, 'rise'|'fall'): largest capacitance (pF) over every state of the other inputs}.  One run a pin
+    (every state in binary order, a rise and a fall in each); every input is driven through a 0 V sense
+    source whose current a circuit integrator sums (F source into 1 pF: 1 V = 1 pC)."""
     vdd, L = cb.vdd, cb.L
-    out = {}
+    runs, plans = [], []
     for pin in L.inputs:
         others = [p for p in L.inputs if p != pin]
         waves = {p: V.Pwl(0.0) for p in L.inputs}
@@ -248,15 +252,21 @@ def pin_caps(cb: CombBench, rn: V.Runner) -> dict:
                 waves[pin].to(t, CAP_RAMP_NS, vdd if edge == "rise" else 0.0)
                 plan.append((edge, t - 0.1, t + CAP_RAMP_NS + 1.0))
                 t += CAP_RAMP_NS + 1.0 + 0.3
+        acc = "pacc_%s" % pin.lower()
         meas = []
         for n, (edge, w0, w1) in enumerate(plan):
-            meas += ["meas tran {K}c%d_a find v(pacc) at=%s" % (n, V.s(w0)),
-                     "meas tran {K}c%d_a0 find v(pacc) at=%s" % (n, V.s(w0 - 0.2)),
-                     "meas tran {K}c%d_b find v(pacc) at=%s" % (n, V.s(w1))]
-        body = [ln for ln in cb.body if not ln.upper().startswith("VI_%s " % pin.upper())]
-        body += ["VI_%s pdrv 0 pwl(0 0 1 0)" % pin, "VPS pdrv %s 0" % pin.lower(), "FP 0 pacc VPS 1", "CP pacc 0 1p",
-                 ".ic v(pacc)=0"]
-        r = rn.run("cap_" + pin, body, [{"alter": cb.alter(waves, t, L.loads_min), "tran": (0.02, t), "meas": meas}])[0]
+            meas += ["meas tran {K}c%d_a find v(%s) at=%s" % (n, acc, V.s(w0)),
+                     "meas tran {K}c%d_a0 find v(%s) at=%s" % (n, acc, V.s(w0 - 0.2)),
+                     "meas tran {K}c%d_b find v(%s) at=%s" % (n, acc, V.s(w1))]
+        runs.append({"alter": cb.alter(waves, t, L.loads_min), "tran": (0.02, t), "meas": meas})
+        plans.append(plan)
+    body = [ln for ln in cb.body if not ln.upper().startswith("VI_")]
+    for p in L.inputs:
+        q = p.lower()
+        body += ["VI_%s pdrv_%s 0 pwl(0 0 1 0)" % (p, q), "VPS_%s pdrv_%s %s 0" % (p, q, q),
+                 "FP_%s 0 pacc_%s VPS_%s 1" % (p, q, p), "CP_%s pacc_%s 0 1p" % (p, q), ".ic v(pacc_%s)=0" % q]
+    out = {}
+    for pin, plan, r in zip(L.inputs, plans, rn.run("caps", body, runs)):
         for n, (edge, w0, w1) in enumerate(plan):
             slope = (r["c%d_a" % n] - r["c%d_a0" % n]) / 0.2
             q = r["c%d_b" % n] - r["c%d_a" % n] - slope * (w1 - w0)
@@ -379,7 +389,22 @@ def check(verdict: dict, lib, a, corner: dict, header: str, rn_factory, bench_fa
             named.setdefault((rp, ie, oe), when_of(st))
     reqs = {(p, pick[k], sl, ld) for k in pick for p in [k[0]] for sl, ld in diag}
     reqs |= {(rp, when_of(st), sl, ld) for _, rp, st, _ in oipow for sl in slews for ld in loads}
-    ev = run_events(cb, rn, sorted(reqs))
+    items = []
+    for p in L.inputs:
+        pg_ = L.cell.group("pin", p)
+        for g in pg_.groups_of("internal_power"):
+            st = parse_when(g.attr("when"), [q for q in L.inputs if q != p])
+            if len(st) != len(L.inputs) - 1 or L.f(dict(st, **{p: 0})) != L.f(dict(st, **{p: 1})):
+                errs.append(f"pin {p} internal_power when {g.attr('when')}: not a state where {p} leaves {L.out} alone")
+                continue
+            items += [(p, when_of(st), sl) for sl in libparse.table(g.group("rise_power"))["index_1"]]
+    # the four independent batches at once; the runner keeps at most --jobs ngspice processes
+    with cf.ThreadPoolExecutor(max_workers=4) as ex:
+        f_ev = ex.submit(run_events, cb, rn, sorted(reqs))
+        f_pe = ex.submit(pin_energy, cb, rn, sorted(set(items)))
+        f_caps = ex.submit(pin_caps, cb, rn)
+        f_lk = ex.submit(leakage, cb, rn)
+        ev, pe, caps, lk = f_ev.result(), f_pe.result(), f_caps.result(), f_lk.result()
 
     # --- timing tables
     for p, t in sorted(arcs.items()):
@@ -423,16 +448,6 @@ def check(verdict: dict, lib, a, corner: dict, header: str, rn_factory, bench_fa
                     add(group, "energy", tab["values"][i][j], ev[(rp, when_of(st), sl, ld, ie)]["energy"], [sl, ld],
                         (sl, ld) in diag)
     # --- input pins: energy in the when state, capacitance
-    items = []
-    for p in L.inputs:
-        pg_ = L.cell.group("pin", p)
-        for g in pg_.groups_of("internal_power"):
-            st = parse_when(g.attr("when"), [q for q in L.inputs if q != p])
-            if len(st) != len(L.inputs) - 1 or L.f(dict(st, **{p: 0})) != L.f(dict(st, **{p: 1})):
-                errs.append(f"pin {p} internal_power when {g.attr('when')}: not a state where {p} leaves {L.out} alone")
-                continue
-            items += [(p, when_of(st), sl) for sl in libparse.table(g.group("rise_power"))["index_1"]]
-    pe = pin_energy(cb, rn, sorted(set(items)))
     for p in L.inputs:
         for g in L.cell.group("pin", p).groups_of("internal_power"):
             st = parse_when(g.attr("when"), [q for q in L.inputs if q != p])
@@ -443,7 +458,6 @@ def check(verdict: dict, lib, a, corner: dict, header: str, rn_factory, bench_fa
                 for k, sl in enumerate(tab["index_1"]):
                     add("%s internal_power %s" % (p, tb), "energy", tab["values"][0][k],
                         pe[(p, when_of(st), sl, edge)], [sl], True)
-    caps = pin_caps(cb, rn)
     for p in L.inputs:
         pin = L.cell.group("pin", p)
         for edge in ("rise", "fall"):
@@ -451,7 +465,6 @@ def check(verdict: dict, lib, a, corner: dict, header: str, rn_factory, bench_fa
         add("%s capacitance" % p, "cap", float(pin.attr("capacitance")), max(caps[(p, "rise")], caps[(p, "fall")]),
             [], True)
     # --- leakage
-    lk = leakage(cb, rn)
     for g in L.cell.groups_of("leakage_power"):
         try:
             st = parse_when(g.attr("when"), L.inputs)

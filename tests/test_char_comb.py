@@ -123,7 +123,7 @@ def test_rerun_is_deterministic(cell):
     slew = sorted({r["slew"] for r in raw["results"] if r["kind"] == "delay"})[2]
     code = ("import sys,json; sys.path.insert(0,%r); import charcomb as K, slfspice; from pathlib import Path;"
             "ctx=K.context(slfspice.corner('tt'),%r,Path(%r),%r);"
-            "ch={k:v for r in json.load(open(%r))['results'] if r['kind']=='pin' for k,v in r['chosen'].items()};"
+            "ch=next(r for r in json.load(open(%r))['results'] if r['kind']=='survey')['chosen'];"
             "print(json.dumps(K.task_delay(ctx,[%r],ch)[0]))") % (
         str(CHAR), cell, str(out), str(CC.netlist_of(cell, "tt")), str(d / "runs" / "raw.json"), slew)
     with CC.heavy_lock():

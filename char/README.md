@@ -1,24 +1,37 @@
-# char/ -- Liberty characterisation of detff
+# char/ -- Liberty characterisation of the library's cells
 
 | file | what |
 |---|---|
-| `characterize.py` | ngspice 45 -> Liberty (NLDM), `--cell detff --netlist N --corner tt\|ss --out F.lib --jobs 2` |
-| `verify.py` | the independent bench: own decks, stimuli and measurements; JSON verdict |
-| `specify.py` | writes / `--check`s the specify block of `cells/detff/detff.v` from the tt Liberty |
+| `characterize.py` | ngspice 45 -> Liberty (NLDM), `--cell CELL --netlist N --corner tt\|ss --out F.lib --jobs 2`; detff's benches |
+| `charcomb.py` | the benches and Liberty writer of every combinational cell (called by `characterize.py`) |
+| `verify.py` | the independent bench: own decks, stimuli and measurements; JSON verdict; detff's checks |
+| `verify_comb.py` | the independent bench's checks of a combinational cell (called by `verify.py`) |
+| `specify.py` | writes / `--check`s the specify block of `cells/<cell>/<cell>.v` from the tt Liberty |
 | `libcompare.py` | committed vs regenerated Liberty: same structure, every figure within 1 % or a floor |
-| `stacheck.py` | OpenSTA 3.1 reads the Liberty without warnings and times both clock edges |
-| `libmutate.py` | builds the damaged cases of `tests/cases/char_detff/*.json` from the committed files |
+| `stacheck.py` | OpenSTA 3.1 reads the Liberty without warnings and times detff's both clock edges / every arc of a combinational cell |
+| `libmutate.py` | builds the damaged cases of `tests/cases/char_<cell>/*.json` from the committed files |
 | `libparse.py`, `slfspice.py` | Liberty reader; spec corner reader and netlist port order (no bench code) |
 
-Make: `make char` (CORNERS ?= tt ss, one corner after the other, JOBS ?= 2), `make char-verify`,
-`make char-commit` (copies build/char/<c>/detff__<c>.lib to cells/detff/), `make char-specify`.
-Netlists: by default the Magic RC extractions of the spec's pairing, tt = `build/cells/detff/ext/detff.rc_nom.spice`,
-ss = `...rc_max.spice` (port order read from the `.subckt` line), the ones `make check` gives the tests
-through DETFF_NETLIST_TT / DETFF_NETLIST_SS; the committed `cells/detff/detff__{tt,ss}.lib` are therefore
-post-layout. Schematic: `make char CHAR_NETLIST_tt=cells/detff/detff.spice CHAR_NETLIST_ss=cells/detff/detff.spice`.
-Gate: `tests/test_char_detff.py` (reuses the products of `make char` / `make char-verify` when their
-netlist and code hashes match, else regenerates them; DETFF_NETLIST_* must name existing netlists: unset
-or missing is a failure, never a switch to the schematic).
+Cells: every cell of kind `sequential` or `combinational` in `cells/<cell>/cell.yaml` (`flow/cells.py list
+--kind sequential combinational`): detff and mux4. A combinational cell needs nothing cell-specific here:
+its pins, `function` and table axes (`char: slews_ns, loads_pf`) are its data.
+
+Make (`mk/char.mk`): `make char` (CORNERS ?= tt ss, cells and corners one after the other, JOBS ?= 2),
+`make char-verify` (bench, libcompare, OpenSTA), `make char-commit` (copies
+build/char/<cell>/<corner>/<cell>__<corner>.lib to cells/<cell>/), `make char-specify`; `make char-<cell>`,
+`char-verify-<cell>`, `char-commit-<cell>`, `char-specify-<cell>` for one cell; CHAR_CELLS selects cells.
+Netlists: `CHAR_NETLIST_<cell>_<corner>`, by default the Magic RC extraction of the spec's pairing
+(tt = `build/cells/<cell>/ext/<cell>.rc_nom.spice`, ss = `...rc_max.spice`; port order read from the
+`.subckt` line), the ones `make check` gives the tests as <CELL>_NETLIST_TT / <CELL>_NETLIST_SS; the
+committed Liberty files are therefore post-layout. **mux4's layout has not landed**: `mk/char.mk` names
+its schematic `cells/mux4/mux4.spice` for both corners until it does (two lines to delete then; the
+committed `cells/mux4/mux4__{tt,ss}.lib` must then be regenerated from the extraction:
+`make extract char-mux4 char-commit-mux4 char-specify-mux4`).
+Schematic of another cell: `make char CHAR_CELLS=detff CHAR_NETLIST_detff_tt=cells/detff/detff.spice CHAR_NETLIST_detff_ss=cells/detff/detff.spice`.
+Gates: `tests/test_char_detff.py`, `tests/test_char_comb.py` (every combinational cell); both reuse the
+products of `make char` / `make char-verify` when their netlist and code hashes match, else regenerate them
+(`tests/char_common.py`); <CELL>_NETLIST_* must name existing netlists: unset or missing is a failure,
+never a switch to the schematic.
 
 ## Tables and definitions (also in each Liberty header)
 - Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section tt / ss; corners from
@@ -66,6 +79,49 @@ dynamic states at 25 ns after entry in the header's order.
   hold, Q energy, pin energy, capacitance, static and dynamic leakage) scaled just past the loose bound (must fail it) and
   just inside it (must fail only the tight bound), on both sides; `hold_sense_swapped_*` puts back the
   old, swapped hold senses and must fail.
+
+## Combinational cells (charcomb.py; also in each Liberty header)
+- Arcs from the function: every input the output depends on; a sensitising state (a value of the other
+  inputs in which the input changes the output) is positive or negative; timing_sense positive_unate /
+  negative_unate when all have that sense, else non_unate (mux4: A0..A3 positive_unate, S0 and S1 non_unate).
+- Side inputs: for each (input, sense) the sensitising state with the largest sum of the input-rise and
+  input-fall delays at the table centre (every sensitising state is simulated there), the first in binary
+  order on a tie; written as a comment in each timing group and as the `when` of the output's
+  internal_power group of (input, sense). mux4 tt: A0 with A1&A2&A3&!S0&!S1; S0 positive with
+  !A0&A1&!A2&A3&!S1, negative with A0&!A1&A2&!A3&!S1. The spread over the states is small (A0 -> X fall
+  345 vs 356 ps at 0.2 ns / 12 fF, side input A1 0 / 1; S0 and S1 under 2 %).
+- non_unate tables: each entry the larger of the two input edges (max). mux4 S0 -> X rise at 0.2 ns /
+  12 fF: S0 rising 219 ps, S0 falling 297 ps: the table holds 297 (the damaged case
+  `nonunate_min_for_max` writes the 219s and fails the bench).
+- Axes (mux4): slew 0.01 0.05 0.2 0.6 1.5 ns (top = spec `limits.max_transition_ns`) x load 0.0005 0.003
+  0.012 0.04 0.12 pF (top = X's `max_capacitance`; X's 20-80 % rise at ss with a 1.5 ns input is about
+  1.2 ns there, 1.49 ns at 0.15 pF).
+- Energy windows: output events W = 1.0 + 1.5*ramp + 25 ns/pF*Cload*(1.8/VDD)^2 ns, input-pin events (in the
+  pin's first non-sensitising state, its `when`) W = 1.0 + 1.5*ramp ns; static current = the mean over the
+  0.2 ns before, after a settle as long again as the window's load term.
+- Pin capacitance: the largest over every state of the other inputs (Gray-code order), rise and fall.
+- Leakage: all 2^n input states (`when`), each at its DC operating point; cell_leakage_power the mean.
+- Steps: one trapezoidal sequence per table row; steps of 1/8 of the input ramp (to 0.3 ns after it) and of
+  a rough output transition inside each event's windows (PWL corners of tick sources: ngspice steps onto
+  every corner), 20 ps elsewhere. Checked against 2 ps steps everywhere: delays within 0.5 %,
+  transitions 1.5 %, energies 1.4 %.
+
+Independent bench (verify_comb.py): the arcs and senses from the Liberty `function` (its own evaluator),
+thresholds from the library attributes, input ramps from slew_lower/upper and slew_derate; every run from
+its own DC point (no sequence), Gear, trig/targ. cell_rise of a positive_unate arc = the input rising, of
+a negative_unate arc the input falling, of a non_unate arc the larger of both. On the diagonal (the
+tight set) each table is judged against the worst sensitising state the bench found at the centre (its
+own pick, per input edge and output edge); off the diagonal (loose bound) in the state the Liberty's
+`when` names. Output and input-pin energies in each group's `when` state (which must sensitise,
+resp. leave the output alone), every entry. Pin capacitance by a 2 ns ramp and a charge integrator in
+every state of the other inputs (binary order). Leakage: each state ramped in from all-0 and held 0.5 s
+(Gear). Structure: every arc the function implies with its timing_sense, no other, 2^n leakage states,
+max_capacitance = the top of the load axis, four pg_pins. mux4: 1143 comparisons a corner.
+Past-the-limit cases (`tests/cases/char_mux4/loose_*`): delay, transition, output energy, pin energy,
+capacitance and leakage scaled just past the loose bound (must fail it) and just inside it (must fail only
+the tight bound), both sides; named cases: a delay halved, rise and fall swapped (delays; transitions),
+positive_unate labelled negative, non_unate labelled positive, min for max, a pin capacitance doubled,
+one state's leakage doubled; libcompare and specify cases on each side of their limits.
 
 ## Run times
 Reported, never asserted: the top README's "CI time" section has the measured 2-core figures.
