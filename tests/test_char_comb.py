@@ -13,6 +13,7 @@ from __future__ import annotations
 import functools
 import itertools
 import json
+import re
 import shutil
 import subprocess
 import sys
@@ -84,7 +85,13 @@ def test_characterise(cell, corner):
     c = L.group("cell", cell)
     assert not c.has("ff")
     assert sorted(g.name for g in c.groups_of("pg_pin")) == sorted(data["supplies"])
-    assert float(c.attr("area")) >= 0
+    lef = next((q for q in (ROOT / "cells" / cell / f"{cell}.lef", ROOT / "build" / "cells" / cell / f"{cell}.lef")
+                if q.is_file()), None)
+    if lef:                      # area from the LEF's SIZE (0 until the cell's layout exists)
+        w, h = map(float, re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text(), re.M).groups())
+        assert abs(float(c.attr("area")) - w * h) < 1e-3, (c.attr("area"), w * h)
+    else:
+        assert float(c.attr("area")) == 0
     n = len(data["inputs"])
     assert len({g.attr("when") for g in c.groups_of("leakage_power")}) == 2 ** n
     for p in data["inputs"]:
