@@ -378,16 +378,17 @@ def test_tapcell_distance_semantics(tmp_path):
 STA_CASES = CASES / "pnr" / "sta"
 
 
-def _sta_case(tmp_path, lib, sdc, spef="twoff.spef.txt"):
+def _sta_case(tmp_path, lib, sdc, spef="twoff.spef.txt", top="twoff"):
     """sta.tcl on a case, in a run folder where a stale PASS verdict was planted; (exit code, verdict or
-    None when the step left none)."""
+    None when the step left none). `lib` may name several Liberty files (space-separated)."""
     out = tmp_path / "run"
     (out / "tt").mkdir(parents=True)
     (out / "tt" / "sta_verdict.txt").write_text("verdict=PASS\n")
     spec_tcl = out / "tt.spec.tcl"
     spec_tcl.write_text(slf_spec.tcl_vars(SPEC, "tt"))
-    env = dict(os.environ, SLF_OUT=str(out), SLF_SPEC_TCL=str(spec_tcl), SLF_LIB=str(STA_CASES / lib),
-               SLF_TOP="twoff", SLF_NETLIST=str(STA_CASES / "twoff.v"), SLF_SDC=str(STA_CASES / sdc),
+    env = dict(os.environ, SLF_OUT=str(out), SLF_SPEC_TCL=str(spec_tcl),
+               SLF_LIB=" ".join(str(STA_CASES / l) for l in lib.split()), SLF_COMB_CELLS="mux4",
+               SLF_TOP=top, SLF_NETLIST=str(STA_CASES / f"{top}.v"), SLF_SDC=str(STA_CASES / sdc),
                SLF_SPEF=str(STA_CASES / spef))
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "flow/pnr/sta.tcl")],
                        env=env, capture_output=True, text=True)
@@ -407,6 +408,22 @@ def _sta_case(tmp_path, lib, sdc, spef="twoff.spef.txt"):
 ])
 def test_sta_gate_cases(tmp_path, lib, sdc, ok, reason):
     rc, v = _sta_case(tmp_path, lib, sdc)
+    _sta_case_verdict(rc, v, ok, reason)
+
+
+@pytest.mark.parametrize("top,ok,reason", [
+    ("twomux", True, None),
+    ("twomux_s1_open", False, r"^m0 \(mux4\): only 5 of 6 inputs have a timed path"),
+])
+def test_sta_comb_cases(tmp_path, top, ok, reason):
+    """Every input of a combinational instance timed: a mux4 whose S1 is left open fails for it."""
+    rc, v = _sta_case(tmp_path, "detff_case.lib mux4_case.lib", "nominal.sdc", spef=f"{top}.spef.txt", top=top)
+    if ok:
+        assert v["comb_instances"] == "1" and v["comb_m0_timed_inputs"] == "6/6", v
+    _sta_case_verdict(rc, v, ok, reason)
+
+
+def _sta_case_verdict(rc, v, ok, reason):
     fails = v.get("fail", [])
     fails = fails if isinstance(fails, list) else [fails]
     if ok:
