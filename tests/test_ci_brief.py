@@ -279,6 +279,12 @@ def test_make_check_runs_every_test_module():
     env_sets = dict(a.split("=", 1) for a in args[:args.index("-m") - 1] if "=" in a)
     assert env_sets["DETFF_NETLIST_TT"].endswith("build/cells/detff/ext/detff.rc_nom.spice")
     assert env_sets["DETFF_NETLIST_SS"].endswith("build/cells/detff/ext/detff.rc_max.spice")
+    # every characterised cell's gates get both netlists (tests/char_common.py fails without them)
+    kinds = {c: yaml.safe_load(c.read_text())["kind"] for c in (ROOT / "cells").glob("*/cell.yaml")}
+    for f, kind in kinds.items():
+        if kind in ("sequential", "combinational"):
+            for k in ("TT", "SS"):
+                assert env_sets.get(f"{f.parent.name.upper()}_NETLIST_{k}", "").endswith(".spice"), (f.parent.name, k)
     rest = args[args.index("pytest") + 1:]
     assert rest == ["-n", "1", "--dist", "loadfile", "-p", "no:cacheprovider", "--durations=20", "tests/"], rest
     assert out.index("make extract") < out.index(runs[0])
