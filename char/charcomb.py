@@ -10,9 +10,9 @@ Method (stated again in the Liberty header):
     non_unate.  States are enumerated in binary order of the other inputs (cell input order, the first the
     most significant bit).
   * side inputs of an arc: for each (p, sense) the sensitising state of that sense with the largest sum of
-    the p-rise and p-fall delays at the table centre (slew index and load index n // 2); the first such in
-    binary order on a tie (the survey simulates every sensitising state there).  The tables of (p, sense)
-    are measured in that state, written as a comment in each timing group and as the `when` of the
+    the p-rise and p-fall delays at the table centre (slew index and load index n // 2): the first in binary
+    order within 1 ps of the largest (the survey simulates every sensitising state there).  The tables of
+    (p, sense) are measured in that state, written as a comment in each timing group and as the `when` of the
     output's internal_power group of (p, sense).
   * non_unate tables: each entry is the larger of the two input edges' figures (cell_rise = max of p rising
     in the positive state and p falling in the negative state; transitions the same way).
@@ -44,6 +44,8 @@ sys.path.insert(0, str(slfspice.ROOT / "flow"))
 import cells  # noqa: E402  (the cell's data)
 import spec  # noqa: E402  (limits.max_transition_ns)
 
+TIE_NS = 0.001          # survey: sums within 1 ps of the largest count as equal (the first in binary order
+                        # wins), so that numerical noise does not move the choice between runs
 SET_RAMP = 0.1          # ns, 0-100 % ramp of a side input moving to the next state (not measured)
 W_OUT = (1.0, 1.5, 25.0)  # output-event energy window: W = a + b * ramp + c ns/pF * Cload * (1.8 / VDD)^2
 CAP_GAP = 1.5           # ns between pin-capacitance events
@@ -204,7 +206,8 @@ def arc_key(arc: dict, sense: str) -> str:
 
 def task_survey(ctx: dict) -> list[dict]:
     """Every arc's every sensitising state at the table centre (one ngspice process); for each (pin, sense)
-    the state with the largest sum of the pin-rise and pin-fall delays, the first on a tie."""
+    the state with the largest sum of the pin-rise and pin-fall delays: the first in binary order whose sum
+    is within TIE_NS of the largest."""
     sp = C.Ngspice(ctx["rundir"] / "survey", ctx["deck"])
     slew_c, load_c = ctx["slews"][len(ctx["slews"]) // 2], ctx["loads"][len(ctx["loads"]) // 2]
     chosen = {}
@@ -221,7 +224,7 @@ def task_survey(ctx: dict) -> list[dict]:
                     k = arc_key(a, sense)
                     sums = [got[("%s_%d" % (k, n), "up")]["delay"] + got[("%s_%d" % (k, n), "down")]["delay"]
                             for n in range(len(states))]
-                    best = max(range(len(states)), key=lambda n: (sums[n], -n))
+                    best = next(n for n in range(len(states)) if sums[n] >= max(sums) - TIE_NS)
                     chosen[k] = {"state": states[best], "sum_ns": sums[best], "survey_ns": sums,
                                  "n_states": len(states)}
     finally:
@@ -383,7 +386,8 @@ def write_liberty(path: Path, ctx: dict, results: list[dict], netlist: str, netl
     L += ["   combinational cell (char/charcomb.py): arcs and their timing_sense from the function; side inputs of"
           " each (pin, sense): the sensitising state with the largest sum of the pin-rise and pin-fall delays at the"
           " table centre (slew %g ns, load %g pF; every sensitising state simulated there; the first in binary order"
-          " on a tie), named in each timing group and as the `when` of the output's internal_power group" % (
+          " within 1 ps of the largest), named in each timing group and as the `when` of the output's internal_power"
+          " group" % (
               slews[n // 2], loads[m // 2]),
           "   non_unate tables: each entry is the larger of the two input edges' figures (max)",
           "   output internal energy = VDD*charge(VPWR+VPB) from 0.02 ns before the input ramp to W after its start,"

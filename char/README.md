@@ -85,11 +85,12 @@ dynamic states at 25 ns after entry in the header's order.
   inputs in which the input changes the output) is positive or negative; timing_sense positive_unate /
   negative_unate when all have that sense, else non_unate (mux4: A0..A3 positive_unate, S0 and S1 non_unate).
 - Side inputs: for each (input, sense) the sensitising state with the largest sum of the input-rise and
-  input-fall delays at the table centre (every sensitising state is simulated there), the first in binary
-  order on a tie; written as a comment in each timing group and as the `when` of the output's
-  internal_power group of (input, sense). mux4 tt: A0 with A1&A2&A3&!S0&!S1; S0 positive with
-  !A0&A1&!A2&A3&!S1, negative with A0&!A1&A2&!A3&!S1. The spread over the states is small (A0 -> X fall
-  345 vs 356 ps at 0.2 ns / 12 fF, side input A1 0 / 1; S0 and S1 under 2 %).
+  input-fall delays at the table centre (every sensitising state is simulated there): the first in binary
+  order within 1 ps of the largest, so that numerical noise cannot move the choice; written as a comment
+  in each timing group and as the `when` of the output's internal_power group of (input, sense). mux4 tt:
+  A0 with A1&!A2&!A3&!S0&!S1; S0 positive with !A0&!A1&!A2&A3&S1, negative with A0&!A1&A2&!A3&!S1. The
+  spread over the states is small (A0 -> X fall 345 vs 356 ps at 0.2 ns / 12 fF, side input A1 0 / 1; S0
+  and S1 under 2 %).
 - non_unate tables: each entry the larger of the two input edges (max). mux4 S0 -> X rise at 0.2 ns /
   12 fF: S0 rising 219 ps, S0 falling 297 ps: the table holds 297 (the damaged case
   `nonunate_min_for_max` writes the 219s and fails the bench).
