@@ -9,6 +9,8 @@ Edits (applied in order, text-level: everything else stays byte-identical):
   {"op": "scale",   "pin": P, "timing_type": T, "table": NAME, "factor": F, "at": null | [i, j]}
   {"op": "relabel", "pin": P, "timing_type": T, "to": T2}           (first timing group of type T)
   {"op": "set_sense", "pin": P, "related_pin": R, "to": S}          (timing_sense of the combinational arc R -> P)
+  {"op": "set_timing_attr", "pin": P, "related_pin": R, "attr": A, "to": S}   (any quoted attribute of that arc)
+  {"op": "drop_timing", "pin": P, "related_pin": R}                  (remove that arc's timing group)
   "scale" and "swap_tables" also take "related_pin": R (the timing group of type T related to R).
   {"op": "swap_labels", "pin": P, "a": T1, "b": T2}                 (exchange two timing_type labels)
   {"op": "swap_tables", "pin": P, "timing_type": T, "a": NAME1, "b": NAME2}
@@ -146,7 +148,7 @@ def apply(text: str, edit: dict) -> str:
             return m.group(1) + _num(m.group(2), edit["factor"], None) + m.group(3)
         t = re.sub(r'(leakage_power\s*\(\s*\)\s*\{[^}]*?\bvalue\s*:\s*)([-+\d.eE]+)(\s*;)', one, text)
         if edit.get("when") is None:
-            t = re.sub(r"(cell_leakage_power\s*:\s*)([-+\d.eE]+)(\s*;)",
+            t = re.sub(r"(\bcell_leakage_power\s*:\s*)([-+\d.eE]+)(\s*;)",
                        lambda m: m.group(1) + _num(m.group(2), edit["factor"], None) + m.group(3), t, count=1)
         return t
     if op == "relabel":
@@ -161,10 +163,17 @@ def apply(text: str, edit: dict) -> str:
             blk = re.sub(r'(timing_type\s*:\s*)"?%s"?' % re.escape(old), r'\1"%s"' % new, t[x:y], count=1)
             t = t[:x] + blk + t[y:]
         return t
-    if op == "set_sense":
+    if op in ("set_sense", "set_timing_attr"):
         a, b = timing_span(text, edit["pin"], "combinational", related=edit["related_pin"])
-        blk = re.sub(r'(timing_sense\s*:\s*)"[^"]*"', r'\1"%s"' % edit["to"], text[a:b], count=1)
+        attr = edit.get("attr", "timing_sense")
+        blk, n = re.subn(r'(\b%s\s*:\s*)"[^"]*"' % re.escape(attr), r'\1"%s"' % edit["to"], text[a:b], count=1)
+        if not n:
+            raise ValueError(f"no {attr} in the timing group related to {edit['related_pin']}")
         return text[:a] + blk + text[b:]
+    if op == "drop_timing":
+        a, b = timing_span(text, edit["pin"], "combinational", related=edit["related_pin"])
+        a = text.rindex("\n", 0, a) + 1
+        return text[:a] + text[b:].split("\n", 1)[1]
     if op == "swap_tables":
         a, b = timing_span(text, edit["pin"], edit["timing_type"], related=edit.get("related_pin"))
         blk = text[a:b]

@@ -118,7 +118,12 @@ def damaged_case(case_file: Path, cell: str, model: Path, verify_fresh, tables: 
     else:
         damaged = outdir / f"{case_file.stem}.lib"
         damaged.write_text(libmutate.build(case, committed(cell, case["base"]).read_text(), tables=tables))
-        if case["gate"] == "libcompare":
+        if case["gate"] == "stacheck":
+            p = subprocess.run([sys.executable, str(CHAR / "stacheck.py"), "--cell", cell, "--lib", str(damaged),
+                                "--out", str(out)], capture_output=True, text=True)
+            v = json.loads(out.read_text())
+            rc, passed, reasons = p.returncode, v["passed"], v["libs"][0]["errors"]
+        elif case["gate"] == "libcompare":
             p = subprocess.run([sys.executable, str(CHAR / "libcompare.py"), "--ref", str(committed(cell, case["base"])),
                                 "--new", str(damaged), "--out", str(out)], capture_output=True, text=True)
             v = json.loads(out.read_text())

@@ -38,7 +38,8 @@ PAIRS = [(c, k) for c in CELLS for k in CORNERS]
 PAIR_IDS = ["%s-%s" % p for p in PAIRS]
 KINDS = ("delay", "transition", "qpower", "pinpower", "cap", "leak")
 NAMED = ("delay_halved", "rise_fall_swapped", "transitions_swapped", "positive_relabelled_negative",
-         "nonunate_relabelled_positive", "nonunate_min_for_max", "pincap_doubled", "leak_state_doubled")
+         "nonunate_relabelled_positive", "nonunate_min_for_max", "pincap_doubled", "leak_state_doubled",
+         "arc_dropped", "max_capacitance_off_axis", "sta_related_pin_unknown")
 
 
 MUX4_CASES = ROOT / "tests" / "cases" / "char_mux4"
@@ -266,12 +267,12 @@ def test_cases_present(cell):
     assert cell in CASE_FILES, f"tests/cases/char_{cell}/ is not listed in CASE_FILES"
     files = cases_of(cell)
     cases = [json.loads(f.read_text()) for f in files]
-    assert {c["gate"] for c in cases} == {"verify", "libcompare", "specify"}
+    assert {c["gate"] for c in cases} == {"verify", "libcompare", "specify", "stacheck"}
     for gate in ("libcompare", "specify"):
         mine = [c for c in cases if c["gate"] == gate]
         assert any(c.get("expect_pass") for c in mine) and any(not c.get("expect_pass") for c in mine), gate
     stems = {f.stem for f in files}
-    for kind in KINDS:
+    for kind in KINDS + ("leakall",):
         for side in ("high", "low"):
             for where in ("past", "inside"):
                 assert f"loose_{kind}_{side}_{where}" in stems, (kind, side, where)

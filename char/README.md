@@ -119,10 +119,12 @@ every state of the other inputs (binary order). Leakage: each state ramped in fr
 (Gear). Structure: every arc the function implies with its timing_sense, no other, 2^n leakage states,
 max_capacitance = the top of the load axis, four pg_pins. mux4: 1143 comparisons a corner.
 Past-the-limit cases (`tests/cases/char_mux4/loose_*`): delay, transition, output energy, pin energy,
-capacitance and leakage scaled just past the loose bound (must fail it) and just inside it (must fail only
-the tight bound), both sides; named cases: a delay halved, rise and fall swapped (delays; transitions),
-positive_unate labelled negative, non_unate labelled positive, min for max, a pin capacitance doubled,
-one state's leakage doubled; libcompare and specify cases on each side of their limits.
+capacitance, one state's leakage and every leakage with cell_leakage_power scaled just past the loose
+bound (must fail it) and just inside it (must fail only the tight bound), both sides; named cases: a delay
+halved, rise and fall swapped (delays; transitions), positive_unate labelled negative, non_unate labelled
+positive, min for max (S0 cell_rise, S1 cell_fall), a pin capacitance doubled, one state's leakage
+doubled, an arc dropped, max_capacitance off the load axis; libcompare and specify cases on each side of
+their limits (specify also a polarity changed); an OpenSTA case (an arc naming a pin the cell lacks).
 
 ## Run times
 Reported, never asserted: the top README's "CI time" section has the measured 2-core figures.
