@@ -16,7 +16,7 @@ Liberty file itself:
     that (pin, input edge).  internal_power groups are measured in their own `when` state, which must
     sensitise the related pin (output groups) or leave the output alone (input-pin groups); energy windows
     are the header's definition.
-  * pin capacitance: a slow 2 ns ramp into each pin in every state of the other inputs (binary order),
+  * pin capacitance: a slow 1 ns ramp into each pin in every state of the other inputs (binary order),
     charge by a circuit integrator, the largest per direction (the header's definition).
   * leakage: every state entered by ramps from all-0 and held LEAK_HOLD_S (Gear), the current at the end
     (the characteriser: .op); `when` must name every input state once.
@@ -34,8 +34,12 @@ from pathlib import Path
 import libparse
 import verify as V
 
+EVENT_TMAX_MIN_NS = 0.003  # step limit of an event run: 1/10 of the faster of its ramps and a rough output
+                          # 20-80 % time, in [3, 25] ps (Gear)
 CHUNK = 60               # runs a batch deck at most (the runner shares --jobs processes between batches)
-CAP_RAMP_NS = 2.0
+CAP_RAMP_NS = 1.0        # pin-capacitance ramp (quasi-static; the characteriser ramps in 0.17 ns)
+CAP_SETTLE_NS = 0.6      # integrated after the ramp
+CAP_TMAX_NS = 0.04
 LEAK_HOLD_S = 0.5
 GAP_NS = 0.4              # settled time before the first edge and between the two edges of a run
 SETTLE_NS = 0.4
@@ -177,7 +181,7 @@ class CombBench:
             meas += V.energy_meas(tag, t - 0.02, t + w)
             plan.append({"tag": tag, "edge": edge, "odir": odir, "w0": t - 0.02, "w1": t + w})
             t += w + GAP_NS
-        tmax = min(0.025, max(0.002, min(min(fulls), 0.02 + 8.0 * load) / 10.0))
+        tmax = min(0.025, max(EVENT_TMAX_MIN_NS, min(min(fulls), 0.02 + 8.0 * load) / 10.0))
         return {"alter": self.alter(waves, t, load), "tran": (tmax, t), "meas": meas}, {"plan": plan, "load": load}
 
 
@@ -250,15 +254,15 @@ def pin_caps(cb: CombBench, rn: V.Runner) -> dict:
             t += 1.5 if moved else 0.0
             for edge in ("rise", "fall"):
                 waves[pin].to(t, CAP_RAMP_NS, vdd if edge == "rise" else 0.0)
-                plan.append((edge, t - 0.1, t + CAP_RAMP_NS + 1.0))
-                t += CAP_RAMP_NS + 1.0 + 0.3
+                plan.append((edge, t - 0.1, t + CAP_RAMP_NS + CAP_SETTLE_NS))
+                t += CAP_RAMP_NS + CAP_SETTLE_NS + 0.3
         acc = "pacc_%s" % pin.lower()
         meas = []
         for n, (edge, w0, w1) in enumerate(plan):
             meas += ["meas tran {K}c%d_a find v(%s) at=%s" % (n, acc, V.s(w0)),
                      "meas tran {K}c%d_a0 find v(%s) at=%s" % (n, acc, V.s(w0 - 0.2)),
                      "meas tran {K}c%d_b find v(%s) at=%s" % (n, acc, V.s(w1))]
-        runs.append({"alter": cb.alter(waves, t, L.loads_min), "tran": (0.02, t), "meas": meas})
+        runs.append({"alter": cb.alter(waves, t, L.loads_min), "tran": (CAP_TMAX_NS, t), "meas": meas})
         plans.append(plan)
     body = [ln for ln in cb.body if not ln.upper().startswith("VI_")]
     for p in L.inputs:

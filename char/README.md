@@ -114,7 +114,7 @@ a negative_unate arc the input falling, of a non_unate arc the larger of both. O
 tight set) each table is judged against the worst sensitising state the bench found at the centre (its
 own pick, per input edge and output edge); off the diagonal (loose bound) in the state the Liberty's
 `when` names. Output and input-pin energies in each group's `when` state (which must sensitise,
-resp. leave the output alone), every entry. Pin capacitance by a 2 ns ramp and a charge integrator in
+resp. leave the output alone), every entry. Pin capacitance by a 1 ns ramp and a charge integrator in
 every state of the other inputs (binary order). Leakage: each state ramped in from all-0 and held 0.5 s
 (Gear). Structure: every arc the function implies with its timing_sense, no other, 2^n leakage states,
 max_capacitance = the top of the load axis, four pg_pins. mux4: 1143 comparisons a corner.
