@@ -342,6 +342,9 @@ def run(ctx: dict, jobs: int) -> list[dict]:
 
 
 def context(corner: dict, cellname: str, rundir: Path, netlist: str) -> dict:
+    sc = spec.corner(spec.load(), corner["name"])          # the spec's loader agrees with the corner read
+    if (sc["models"], float(sc["temp_c"]), float(sc["vdd_v"])) != (corner["models"], corner["temp_c"], corner["vdd_v"]):
+        raise C.SpiceError(f"corner {corner['name']}: {sc} (flow/spec.py) differs from {corner}")
     cell = cells.load(cellname)
     if cell["kind"] != "combinational":
         raise C.SpiceError(f"{cellname}: kind {cell['kind']}, not combinational (only detff's benches are sequential)")

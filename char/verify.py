@@ -48,6 +48,7 @@ import hashlib
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -829,6 +830,8 @@ def combinational(a, verdict: dict, lib, cell, corner: dict, header: str, rundir
 
 def finish(a, out: Path, verdict: dict, t_start: float) -> int:
     verdict["seconds"] = round(time.time() - t_start, 1)
+    r, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    verdict["cpu_seconds"] = round(r.ru_utime + r.ru_stime + c.ru_utime + c.ru_stime, 1)   # reported only
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(verdict, indent=1, sort_keys=True))
     print("verify: %s -> %s (%d comparisons, %d failures, %.0f s)" % (
