@@ -98,15 +98,15 @@ entry starts from its neighbours' limits and stops at 0.25 ps. `make check` prin
 tests. Times are reported here, never asserted by a test.
 
 Issue 7 adds `tests/test_char_comb.py` (mux4, on its schematic until its layout lands), measured alone
-on this machine with two jobs, not yet by `.ci/run`: **8.3 min** wall, 15.2 CPU-min (65 tests). It
+on this machine with two jobs, not yet by `.ci/run`: **8.4 min** wall, 15.1 CPU-min (65 tests). It
 takes the characterisation lock that `tests/test_char_detff.py` takes, so on two cores it adds about
 that much to the critical path (about 50 min, from the 41.5 above):
 
-| where (mux4, pytest's durations, 2 jobs) | wall | CPU |
+| where (mux4, 2 jobs) | wall | CPU |
 |---|---|---|
-| characterise tt / ss (6 tasks each) | 1.5 / 1.5 min | 2.9 / 2.9 min |
-| independent bench tt / ss (1143 comparisons, ~410 runs each) | 2.3 / 2.3 min | 4.3 / 4.6 min |
+| characterise tt / ss (6 tasks each) | 1.5 / 1.6 min | 3.0 / 3.2 min |
+| independent bench tt / ss (1143 comparisons, ~410 runs each) | 2.0 / 2.2 min | 3.6 / 4.0 min |
 | determinism rerun, 51 damaged cases (the bench's memo: no new runs), OpenSTA, specify, Icarus | 0.7 min | - |
 
-With three jobs: characterise 1.2 / 1.3 min, bench 1.6 / 2.1 min (tt / ss); the CPU time stays about
-the same (3.0-3.4 and 4.4-5.3 CPU-min).
+With three jobs: characterise 1.1 / 1.2 min, bench 1.5 / 1.7 min (tt / ss), 3.0 / 3.3 and 4.0 / 4.7
+CPU-min. The machine was shared with other runs; figures moved by up to a fifth between runs.
