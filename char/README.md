@@ -85,11 +85,12 @@ dynamic states at 25 ns after entry in the header's order.
   inputs in which the input changes the output) is positive or negative; timing_sense positive_unate /
   negative_unate when all have that sense, else non_unate (mux4: A0..A3 positive_unate, S0 and S1 non_unate).
 - Side inputs: for each (input, sense) the sensitising state with the largest sum of the input-rise and
-  input-fall delays at the table centre (every sensitising state is simulated there), the first in binary
-  order on a tie; written as a comment in each timing group and as the `when` of the output's
-  internal_power group of (input, sense). mux4 tt: A0 with A1&A2&A3&!S0&!S1; S0 positive with
-  !A0&A1&!A2&A3&!S1, negative with A0&!A1&A2&!A3&!S1. The spread over the states is small (A0 -> X fall
-  345 vs 356 ps at 0.2 ns / 12 fF, side input A1 0 / 1; S0 and S1 under 2 %).
+  input-fall delays at the table centre (every sensitising state is simulated there): the first in binary
+  order within 1 ps of the largest, so that numerical noise cannot move the choice; written as a comment
+  in each timing group and as the `when` of the output's internal_power group of (input, sense). mux4 tt:
+  A0 with A1&!A2&!A3&!S0&!S1; S0 positive with !A0&!A1&!A2&A3&S1, negative with A0&!A1&A2&!A3&!S1. The
+  spread over the states is small (A0 -> X fall 345 vs 356 ps at 0.2 ns / 12 fF, side input A1 0 / 1; S0
+  and S1 under 2 %).
 - non_unate tables: each entry the larger of the two input edges (max). mux4 S0 -> X rise at 0.2 ns /
   12 fF: S0 rising 219 ps, S0 falling 297 ps: the table holds 297 (the damaged case
   `nonunate_min_for_max` writes the 219s and fails the bench).
@@ -113,15 +114,17 @@ a negative_unate arc the input falling, of a non_unate arc the larger of both. O
 tight set) each table is judged against the worst sensitising state the bench found at the centre (its
 own pick, per input edge and output edge); off the diagonal (loose bound) in the state the Liberty's
 `when` names. Output and input-pin energies in each group's `when` state (which must sensitise,
-resp. leave the output alone), every entry. Pin capacitance by a 2 ns ramp and a charge integrator in
+resp. leave the output alone), every entry. Pin capacitance by a 1 ns ramp and a charge integrator in
 every state of the other inputs (binary order). Leakage: each state ramped in from all-0 and held 0.5 s
 (Gear). Structure: every arc the function implies with its timing_sense, no other, 2^n leakage states,
 max_capacitance = the top of the load axis, four pg_pins. mux4: 1143 comparisons a corner.
 Past-the-limit cases (`tests/cases/char_mux4/loose_*`): delay, transition, output energy, pin energy,
-capacitance and leakage scaled just past the loose bound (must fail it) and just inside it (must fail only
-the tight bound), both sides; named cases: a delay halved, rise and fall swapped (delays; transitions),
-positive_unate labelled negative, non_unate labelled positive, min for max, a pin capacitance doubled,
-one state's leakage doubled; libcompare and specify cases on each side of their limits.
+capacitance, one state's leakage and every leakage with cell_leakage_power scaled just past the loose
+bound (must fail it) and just inside it (must fail only the tight bound), both sides; named cases: a delay
+halved, rise and fall swapped (delays; transitions), positive_unate labelled negative, non_unate labelled
+positive, min for max (S0 cell_rise, S1 cell_fall), a pin capacitance doubled, one state's leakage
+doubled, an arc dropped, max_capacitance off the load axis; libcompare and specify cases on each side of
+their limits (specify also a polarity changed); an OpenSTA case (an arc naming a pin the cell lacks).
 
 ## Run times
 Reported, never asserted: the top README's "CI time" section has the measured 2-core figures.
