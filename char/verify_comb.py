@@ -41,7 +41,8 @@ CAP_RAMP_NS = 1.0        # pin-capacitance ramp (quasi-static; the characteriser
 CAP_SETTLE_NS = 0.6      # integrated after the ramp
 CAP_TMAX_NS = 0.04
 LEAK_HOLD_S = 0.5
-GAP_NS = 0.4              # settled time before the first edge and between the two edges of a run
+GAP_NS = 0.4              # settled time before the first edge and between the two edges of a run (event
+                          # runs add the window's load term again, the output's tail into its load)
 SETTLE_NS = 0.4
 
 
@@ -180,7 +181,9 @@ class CombBench:
                 tag, L.out.lower(), a, odir, td, L.out.lower(), b, odir, td)]
             meas += V.energy_meas(tag, t - 0.02, t + w)
             plan.append({"tag": tag, "edge": edge, "odir": odir, "w0": t - 0.02, "w1": t + w})
-            t += w + GAP_NS
+            # the next edge also waits for the output's tail into the load to die away: its static
+            # current (the mean over the 0.2 ns before it) must be the settled state's, not the tail's
+            t += w + GAP_NS + L.w_out[2] * load * (1.8 / vdd) ** 2
         tmax = min(0.025, max(EVENT_TMAX_MIN_NS, min(min(fulls), 0.02 + 8.0 * load) / 10.0))
         return {"alter": self.alter(waves, t, load), "tran": (tmax, t), "meas": meas}, {"plan": plan, "load": load}
 

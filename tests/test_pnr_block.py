@@ -447,6 +447,9 @@ def test_sta_failure_reaches_make(run):
     lib = d / "lib"
     lib.mkdir()
     shutil.copy(STA_CASES / "detff_rise_only.lib", lib / "detff__tt.lib")
+    for c in CELL_PINS:  # every other logic cell's committed Liberty
+        if c != "detff":
+            shutil.copy(ROOT / "cells" / c / f"{c}__tt.lib", lib / f"{c}__tt.lib")
     mk = pnr_flow.run_make(d, [f"{d}/tt/sta.ok"], [f"PNR_LIB_DIR={lib}"])
     log = pnr_flow.make_log_tail(d, 30)
     assert mk[0] != 0 and "timed.sh: sta_tt failed" in log, log
