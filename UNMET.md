@@ -14,10 +14,10 @@ is in exactly one of them, and every test named there exists.
 | cmd.tile | not built | No `slf tile`, no tiler, no connectivity list; it needs cfglatch, mux4 and pass first. Next: the tiler that writes GDS, .mag, LEF, the schematic and Verilog of one LUT4 tile from its own connectivity list. |
 | cmd.fabric | not built | No `slf fabric`; it follows `slf tile`. |
 | cmd.bits | not built | No `slf bits`, no configuration-chain format, no `tests/cases/xor2.cfg`; it follows cfglatch and the tile. |
-| cmd.char | partly built | `make char CORNERS="tt ss"` characterises detff only (`char/characterize.py --cell detff`); tap and fill have no Liberty, and no other cell exists. Next: a Liberty for every cell (area, leakage and pg_pins for the physical-only ones). |
+| cmd.char | partly built | `make char CORNERS="tt ss"` characterises every sequential and combinational cell from its extraction (detff, mux4; `mk/char.mk` loops over the cells' data); tap and fill have no Liberty. Next: a Liberty for the physical cells (area, leakage and pg_pins). |
 | cmd.corners | not built | No `make corners-all`. The spec defines ff (-40 C, 1.95 V, RC min) besides tt and ss, but nothing characterises or checks it (the README's ff figures are informative runs, not committed); the spec names no further temperatures per corner. |
 | cell.cfglatch | not built | No configuration latch (write word line, bit line, readback, hvt pfets in the latch). One of the first five cells. |
-| cell.mux4 | built, area not met | `slf cell mux4` (a tree of transmission gates, 20 devices) passes the sign-off gates (both DRCs between taps and in the mirrored array, LVS, views, XOR guard, every damaged copy), the combinational bench on its extraction at tt and ss (`tests/test_sim_cells.py`), the kit comparison (A0 -> X faster than the kit's extracted mux4_1, `tests/test_char_kit_mux4.py`) and the test block. Not met: **the issue's 16-site limit: the cell is 17 sites** (7.82 x 2.38 = 18.61 um2, 0.71x mux4_1); `cells/mux4/README.md` ("Where the sites go") accounts for the 0.9 um over the contact-free floor of 15 sites and what 16 would take. No test holds the area to a limit until it is met. |
+| cell.mux4 | built, area not met | `slf cell mux4` (a tree of transmission gates, 20 devices) passes the sign-off gates (both DRCs between taps and in the mirrored array, LVS, views, XOR guard, every damaged copy), the combinational bench on its extraction at tt and ss (`tests/test_sim_cells.py`), its Liberty at tt and ss from its extraction with the independent bench, libcompare, OpenSTA and the specify block (`tests/test_char_comb.py`), the kit comparison (A0 -> X faster than the kit's extracted mux4_1, `tests/test_char_kit_mux4.py`) and the test block (routed, both DRCs, LVS, STA timing every mux input). Not met: **the issue's 16-site limit: the cell is 17 sites** (7.82 x 2.38 = 18.61 um2, 0.71x mux4_1); `cells/mux4/README.md` ("Where the sites go") accounts for the 0.9 um over the contact-free floor of 15 sites and what 16 would take. No test holds the area to a limit until it is met. |
 | cell.pass | not built | No switch-box pass cell, no stated output swing. One of the first five cells. |
 | cell.detff18 | not built | No 18-transistor transmission-gate DET flip-flop (the one reference 002 compares with). One of the first five cells. |
 | cell.inv | not built | No inverter cell. |
@@ -52,3 +52,4 @@ own name for the figure.
 | limits.drc_width_spur | known limit of gate.limits | The DRC width cases add a spur at or under the rule instead of narrowing an existing shape, because every li1 and met1 signal shape of detff is already at minimum width. |
 | kit.mux4.figures | reported, not gated | `cells/mux4/README.md` reports, from `make kit-mux4`, every arc of mux4 and of the kit's mux4_1 (A1-A3, S0 and S1 in both senses, at tt and ss), their energies, X slews and pin capacitances; only A0 -> X (rise and fall, tt and ss) and the kit's match to the issue's figures are gated (`tests/test_char_kit_mux4.py`). The Liberty's own tables are re-simulated by the independent bench. |
 | comb.settle | reported, not gated | The combinational bench (`sim/comb.py`) reports the slowest settling time per input (`worst_settle_ps_by_input`); only the value before the next change is gated (within 10 % of its rail). |
+| comb.bench.offdiag | known limit of gate.indep | The combinational bench (`char/verify_comb.py`) times each table entry in the input state the Liberty's `when` (or its comment) names; only on the tight diagonal does it search its own worst sensitising state. A Liberty measured in a milder state off the diagonal would pass there. |
