@@ -29,32 +29,17 @@
 
 namespace slf::cells {
 
-namespace {
-
-struct Sizing {
-  Coord tg;          // every transmission-gate device, nfet and pfet
-  Coord inv_n, inv_p;  // select inverters and MXi
-  Coord out_n, out_p;  // MBi: drives X
-};
-
-Sizing sizing() {
-  // cells/mux4/README.md "Sizing": minimum devices everywhere but the output pfet, the widest a
-  // column holds (Row::wp_max) with a gate contact below it.
-  Sizing s{};
-  s.tg = 420;
-  s.inv_n = 420;
-  s.inv_p = 420;
-  s.out_n = 420;
-  s.out_p = 840;
-  return s;
-}
-
-}  // namespace
-
 cell::Cell mux4() {
   const tech::Rules& R = tech::rules();
   const Row& w = row();
-  const Sizing s = sizing();
+  // Sizes (cells/mux4/README.md, "Circuit and sizing"): every device at the minimum but X's pfet, the
+  // widest a column holds (Row::wp_max) with a gate contact below it. The row's minimum, tg, is also
+  // the width every pad row and run below is placed for.
+  const struct {
+    Coord tg = row().w_min;                        // the transmission gates, nfet and pfet
+    Coord inv_n = row().w_min, inv_p = row().w_min;  // the select inverters and MXi
+    Coord out_n = row().w_min, out_p = row().wp_max;  // MBi, which drives X
+  } s;
   const Coord L = R.poly_width.v, hl = L / 2, lc = R.licon_size.v / 2, e = R.li_encl_licon_dir.v;
   const Coord lg = w.lane_to_gate(L), lip = w.li_pitch(), ps = R.poly_space.v, lsp = R.li_space.v;
   const Coord ed = R.poly_encl_licon_dir.v, ea = R.poly_encl_licon.v;
