@@ -7,8 +7,8 @@ netlists at both corners (`--arcs a0`: the full bench's deck, cut after the A0 a
 
 Our netlist: $MUX4_NETLIST_TT / $MUX4_NETLIST_SS, else the extracted
 build/cells/mux4/ext/mux4.rc_nom.spice / mux4.rc_max.spice (the corner's RC from the spec). A
-missing file fails. Once `slf cell mux4` generates the cell, the netlist must be that extracted
-one: a named schematic then fails (`make check` names the schematic only until the generator lands).
+missing file fails. `slf cell mux4` generates the cell, so the netlist must be that extracted one: a
+named schematic fails.
 
 Cases: tests/cases/kit_mux4/verdict_cases.json holds results cut to what each gate reads and the
 exact reasons it must give: ours equal to the kit passes, ours 1 % slower on any one of the four

@@ -19,21 +19,23 @@ sky130A under `$PDK_ROOT`). `.ci/run` installs the packages, checks the tools' v
 
 ```
 build/bin/slf cell detff --out build/     # build/detff.gds, build/detff.mag, build/detff.lef
+build/bin/slf cell mux4 --out build/      # the LUT tree's 4:1 multiplexer (cells/mux4/README.md)
 build/bin/slf cell tap --out build/       # and fill: the row cells the checks need
+build/bin/slf list                        # every cell slf generates
 build/bin/slf site --out build/           # build/slf_site.lef, the 0.46 x 2.38 um site
 build/bin/slf spec tap                    # tap pitch derived from the latch-up rule
 make char CORNERS="tt ss"                 # Liberty of every cell at the named corners (build/char/<cell>/<corner>/)
 make drc extract lvs views xorguard taprow # cell sign-off steps (mk/signoff.mk), verdicts in build/signoff/
-make block sta                            # the 16-flop test block: place, route, DRC, LVS, STA (mk/pnr.mk)
+make block sta                            # the test block (16 flops and a mux4): place, route, DRC, LVS, STA (mk/pnr.mk)
+make kit-mux4                             # mux4 against the kit's extracted mux4_1, every arc (mk/kit.mk)
 make sim                                  # functional and hold benches (mk/sim.mk)
 ```
 
 `make char` characterises every sequential and combinational cell of `cells/*/cell.yaml` (detff,
 mux4) from its Magic RC extraction (`make extract`; tt = RC nom, ss = RC max), or from the netlist
 `CHAR_NETLIST_<cell>_<corner>` names (`make char CHAR_CELLS=detff CHAR_NETLIST_detff_tt=cells/detff/detff.spice ...`);
-the committed `cells/detff/detff__{tt,ss}.lib` are post-layout, and `make check` compares them with a
-fresh characterisation of the extracted cell. mux4's layout has not landed: until it does, `mk/char.mk`
-names its schematic, and the committed `cells/mux4/mux4__{tt,ss}.lib` come from it (`char/README.md`).
+the committed `cells/<cell>/<cell>__{tt,ss}.lib` are post-layout, and `make check` compares them with
+a fresh characterisation of the extracted cell.
 
 An unknown cell, an unwritable `--out`, or a kit other than sky130A (`--pdk nokit`, `PDK=nokit`) gets
 a one-line error and nothing is written.
