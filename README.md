@@ -79,37 +79,28 @@ Every bench uses `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (corner
 ## CI time
 
 `.ci/run` on a fresh clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), measured
-2026-12-17 after issue 6 (the 16-site detff): **41.5 min** wall (78 CPU-min; pytest 40.6 min, 558
-tests; apt, build and extraction under 1 min). `make check` runs pytest with one worker per core, one
-test module per worker; the characterisation module (`tests/test_char_detff.py`) is the critical
-path, and the other worker finishes every other module inside it:
+2026-12-17 after issue 7's mux4 (commit 1bf1cab): **54.7 min** wall (pytest 52.7 min, 741 tests; apt,
+build and extraction about 2 min). That is inside the 60-minute limit and over the 25-minute aim. Issue 6's
+last commit (ce26568, 563 tests) measured 39.9 min on this machine and 22.9 min on the CI machine
+(1375 s), so this machine runs about 1.7 times slower.
 
-| where (pytest's durations, same run) | 2-core wall |
+`make check` runs pytest with one worker per core and one test module per worker. The two
+characterisation modules (`tests/test_char_detff.py` and `tests/test_char_comb.py`) share one lock
+for their heavy steps, so the characterisations and independent benches of detff and mux4 run one
+after another, each on both cores. That chain is the critical path; the other worker finishes every
+other module inside it.
+
+| where (pytest's durations, same run; the heavy steps wait for each other) | 2-core wall |
 |---|---|
-| characterise detff, tt / ss (15 tasks each, 2 jobs) | 10.8 / 9.7 min |
-| independent bench, tt / ss (every one of the 427 Liberty entries; ~417 runs each) | 6.0 / 6.2 min |
-| the rest of the module: damaged Liberty, model and libcompare cases (62; the bench reuses its run memo, only moved setup/hold brackets are simulated), specify, OpenSTA | about 8 min |
-| every other module, on the other worker, inside that time; the slowest: damaged layouts 5.0 min, cell DRC 1.9 min, functional bench tt 1.8 min / ss 2.1 min | - |
+| characterise detff tt / ss | 10.6 / 8.9 min |
+| characterise mux4 tt / ss | 3.8 / 9.2 min |
+| independent bench detff tt / ss | 5.0 / 7.8 min |
+| independent bench mux4 tt / ss | 6.6 / 8.4 min |
+| detff's determinism rerun and its bench of the committed Liberty | 2.2 / 2.7 min |
+| the damaged-Liberty cases of both cells (the benches reuse their run memo; the slowest 1 min each) | - |
+| on the other worker, inside that time: damaged layouts 7.0 min, cell DRC 2.0 min, kit extraction 1.6 min, functional benches 1 to 2 min each | - |
 
-Issue 5's measurement (the 25-site cell, 545 tests) was 21.0 min and 39 CPU-min. The new cell is not
-the cause: run side by side on this machine, the independent bench at tt (3 jobs) took 5.0 min on
-the issue-5 cell's extraction and 4.7 min on the 16-site cell's, where issue 5 had measured 2.8 min
-on 2 jobs. The machine ran about twice as slow for this measurement.
-
-The setup/hold searches are the largest share of the characterisation (~80 % of its runs): each
-entry starts from its neighbours' limits and stops at 0.25 ps. `make check` prints its 20 slowest
-tests. Times are reported here, never asserted by a test.
-
-Issue 7 adds `tests/test_char_comb.py` (mux4, on its schematic until its layout lands), measured alone
-on this machine with two jobs, not yet by `.ci/run`: **8.4 min** wall, 15.1 CPU-min (65 tests). It
-takes the characterisation lock that `tests/test_char_detff.py` takes, so on two cores it adds about
-that much to the critical path (about 50 min, from the 41.5 above):
-
-| where (mux4, 2 jobs) | wall | CPU |
-|---|---|---|
-| characterise tt / ss (6 tasks each) | 1.5 / 1.6 min | 3.0 / 3.2 min |
-| independent bench tt / ss (1143 comparisons, ~410 runs each) | 2.0 / 2.2 min | 3.6 / 4.0 min |
-| determinism rerun, 51 damaged cases (the bench's memo: no new runs), OpenSTA, specify, Icarus | 0.7 min | - |
-
-With three jobs: characterise 1.1 / 1.2 min, bench 1.5 / 1.7 min (tt / ss), 3.0 / 3.3 and 4.0 / 4.7
-CPU-min. The machine was shared with other runs; figures moved by up to a fifth between runs.
+The figures include the two workers' competition for the cores: alone on two jobs, mux4's whole
+module measured 8.4 min (characterise 1.5 / 1.6 min and bench 2.0 / 2.2 min at tt / ss). The
+setup/hold searches are the largest share of detff's characterisation (about 80 % of its runs).
+`make check` prints its 20 slowest tests. Times are reported here, never asserted by a test.
