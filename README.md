@@ -80,7 +80,8 @@ Every bench uses `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (corner
 
 `.ci/run` on a fresh clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), measured
 2026-12-17 after issue 7's mux4 (commit 1bf1cab): **54.7 min** wall (pytest 52.7 min, 741 tests; apt,
-build and extraction about 2 min). That is inside the 60-minute limit and over the 25-minute aim. Issue 6's
+build and extraction about 2 min); a second run on 8d8063b (README only since) took **61.9 min** (pytest
+59.9 min). That is at the 60-minute limit and over the 25-minute aim (UNMET.md, `ci.time`). Issue 6's
 last commit (ce26568, 563 tests) measured 39.9 min on this machine and 22.9 min on the CI machine
 (1375 s), so this machine runs about 1.7 times slower.
 

@@ -53,3 +53,4 @@ own name for the figure.
 | kit.mux4.figures | reported, not gated | `cells/mux4/README.md` reports, from `make kit-mux4`, every arc of mux4 and of the kit's mux4_1 (A1-A3, S0 and S1 in both senses, at tt and ss), their energies, X slews and pin capacitances; only A0 -> X (rise and fall, tt and ss) and the kit's match to the issue's figures are gated (`tests/test_char_kit_mux4.py`). The Liberty's own tables are re-simulated by the independent bench. |
 | comb.settle | reported, not gated | The combinational bench (`sim/comb.py`) reports the slowest settling time per input (`worst_settle_ps_by_input`); only the value before the next change is gated (within 10 % of its rail). |
 | comb.bench.offdiag | known limit of gate.indep | The combinational bench (`char/verify_comb.py`) times each table entry in the input state the Liberty's `when` (or its comment) names; only on the tight diagonal does it search its own worst sensitising state. A Liberty measured in a milder state off the diagonal would pass there. |
+| ci.time | over the aim, at the limit | Two fresh-clone `.ci/run` runs on 2 pinned cores of this machine after issue 7: 54.7 min (1bf1cab) and 61.9 min (8d8063b, pytest 59.9 min), both green; the aim is 25 min and the limit 60. This machine ran issue 6's last commit 1.7 times slower than the CI machine. The critical path is the chain of detff's and mux4's characterisations and benches under one lock (README.md "CI time"). Next: shorten that chain (the setup/hold searches are 80 % of detff's runs) before the next cell adds its own. |
